@@ -3,21 +3,28 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff venv correction plots clean
+.PHONY: sim test pytest rules signoff venv correction plots clean
 
 sim: $(PYTHON)
 	signoff sim $(CONFIG) osc --corner typ
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
-	signoff run $(CONFIG)
+rules: $(PYTHON) build/layout/core.gds
+	$(PYTHON) -m layout.rule_check build/layout/core.gds
+
+# Both configurations run even when the first fails, so CI prints every verdict.
+signoff: $(PYTHON) build/layout/core.gds
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # fixed correction, refitted from the typical tempco and mismatch runs
-correction: $(PYTHON)
+correction: $(PYTHON) build/layout/core.gds
 	signoff sim $(CONFIG) tempco --corner typ
 	signoff sim $(CONFIG) mismatch --corner typ --samples 0
 	$(PYTHON) -m model.fit_correction
@@ -31,3 +38,38 @@ $(PYTHON): requirements.txt
 
 clean:
 	rm -rf build
+
+# LAYOUT
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py $(PYTHON)
+	$(PYTHON) layout/plot.py
+
+# CROSSINGS
+# Block benches at the crossings of the specification's ranges, which CI does
+# not run. The whole-circuit benches are too long for this sweep and are left out.
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_OUT := build/signoff/crossings
+CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_slow_passives_fast cross_fast_passives_slow
+BLOCK_BENCHES := eta stack stack_slope bias_start bias_leak core loop osc_block leakage reset_length
+
+.PHONY: crossings
+
+# One signoff run a crossing, so that each row is judged at each crossing on its own line
+crossings:
+	mkdir -p $(CROSSINGS_OUT)
+	for crossing in $(CROSSINGS); do \
+	  echo "running $$crossing"; \
+	  signoff sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $$crossing -j 3 --out $(CROSSINGS_OUT)/$$crossing > $(CROSSINGS_OUT)/$$crossing.log 2>&1; \
+	  echo $$? > $(CROSSINGS_OUT)/$$crossing.status; \
+	done
+	python3 crossings/summary.py --config $(CROSSINGS_CONFIG) --out $(CROSSINGS_OUT) --corners "$(CROSSINGS)" $(BLOCK_BENCHES)

@@ -29,15 +29,13 @@ xprobe_n probe_n nb 0 0 sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.6
 VPROBEN probe_n 0 0.6
 
 .control
-save i(vprobep) i(vproben) @n.xcore.xbias.xms1.nsg13_lv_pmos[ids] @n.xcore.xbias.xms2.nsg13_lv_pmos[ids]
+save i(vprobep) i(vproben)
 tran 0.1u 200u
 
 let ibias = i(vprobep)
 meas tran ibias_end find ibias at=200u
 meas tran ibias_late find ibias at=180u
 meas tran inb_end find i(vproben) at=200u
-meas tran injector find @n.xcore.xbias.xms1.nsg13_lv_pmos[ids] at=200u
-meas tran sensor find @n.xcore.xbias.xms2.nsg13_lv_pmos[ids] at=200u
 
 * START-UP TIME
 * The last time the probe current leaves the 1% band around its final value.
@@ -51,11 +49,10 @@ meas tran t_settle when band=0.01 cross=last
 let time_us = 1e6 * t_settle
 let ibias_na = 1e9 * ibias_end
 let inb_na = -1e9 * inb_end
-let startup_na = 1e9 * (abs(injector) + abs(sensor))
 if ibias_end gt 25n
   if abs(ibias_end / ibias_late - 1) lt 1m
     if t_settle gt 0
-      print time_us ibias_na inb_na startup_na
+      print time_us ibias_na inb_na
     end
   end
 end

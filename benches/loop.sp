@@ -1,6 +1,7 @@
 vtoi loop gain, broken between the OTA output and the pass gate
 .include netlist/ptat_stack.spice
 .include netlist/core.spice
+.include netlist/vtoi.spice
 
 vsup supply 0 {vdd}
 rsup supply vdd 10

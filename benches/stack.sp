@@ -8,12 +8,11 @@ xbias vdd 0 pb nb bias
 xstack vdd 0 ped vp pb ptat_stack
 .include netlist/ptat_stack.spice
 
-* PEDESTAL
-VPED ped_source 0 0.1
-RPED ped_source ped 500k
-
-* LOAD
-COTA vp 0 100f          ; OTA input gate and wire
+* CONVERTER
+* The converter's own R and pedestal resistor set PED, which follows ICHG and so
+* rises with temperature; ICHG goes to a source at mid-ramp.
+xconverter vdd 0 vp ped pb nb ichg vtoi
+VICHG ichg 0 0.3
 
 * PROBES
 xprobep probe_p pb vdd vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -36,7 +35,7 @@ let vt = 8.617333e-5 * (celsius + 273.15)
 * sections of a series channel work in their linear region by design.
 let margin = 1
 foreach cell 1 2 3 4
-  foreach dev xmt1 xmt2 xma xmb1 xmb2 xmb3 xmb4 xmb5 xmb6 xmb7 xmb8 xmb9
+  foreach dev xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xma xmb1 xmb2 xmb3 xmb4 xmb5 xmb6 xmb7 xmb8
     let vds = abs(@n.xstack.x{$cell}.{$dev}.nsg13_lv_pmos[vds])
     let vov = abs(@n.xstack.x{$cell}.{$dev}.nsg13_lv_pmos[vgs]) - abs(@n.xstack.x{$cell}.{$dev}.nsg13_lv_pmos[vth])
     let m = vds - (vov * (vov gt 0) + 4 * vt)

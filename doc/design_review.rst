@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again for two cases found later by reading the plan and the specification.
 R1 to R10 were worked through by hand calculation or a short device sweep. R11 and R12 were checked by simulation at typ (benches late_vref and leakage).
+F1 to F6 come from a review of the first whole-circuit runs at the process corners. Each was rerun on the circuit as it now stands, with the benches named in its row.
 The last column names the bench, row or test of this project that now covers the case, or says plainly that nothing covers it yet.
 
 .. list-table::
@@ -74,3 +75,33 @@ The last column names the bench, row or test of this project that now covers the
      - serious
      - The bench sets the operating state (charging capacitor's steering switch on, the other capacitor at 0 V with its steering switch off) and adds the magnitudes of both off-switch leakages.
      - Row switch_leakage (bench leakage).
+   * - F1
+     - At 125 C the pair devices leak from drain to well in proportion to their width, and the unit and K sides of a cell leak at different reverse biases. The 1:K ratio moves, so VP(125 C)/VP(27 C) departs from PTAT by -0.5% at fast_hot and +5.8% at slow_cold, and one fixed correction cannot follow it.
+     - serious
+     - Eight bias units (400 nA) a cell instead of two, K = 8, so the leakage is under 1% of a branch and the K side has more Vsg. The ratio's departure is now +2.37 to +3.05% over the three corners with the converter's own pedestal. Dummies, narrower pairs and other mirror sizes were tried first and are recorded in the design notes.
+     - Bench stack_slope (printed at every corner); row temp_error at every corner; project row stack_margin_ends, which is still missed at 125 C and listed in signoff/pending.
+   * - F2
+     - The fixed correction fitted at typ left -1.18 C at 85 C.
+     - serious
+     - After F1, the curve above PTAT at both ends and below it at 85 C needs a third coefficient. The correction is now cubic in f/f(27 C), refitted at typ by ``make correction``, and it is exact at the four check temperatures at typ.
+     - Row temp_error at slow_cold and fast_hot; pytest cases of the fit (tests/test_trim.py). The error between the check temperatures is not measured on transistors.
+   * - F3
+     - The ramp slows by 0.57% between 0.1 and 0.5 V at fast_hot, which enters the hot-end slope.
+     - moderate
+     - The core's ICHG moves only 0.06% between 0.1 and 0.5 V at 125 C at every corner. The rest is the comparator input gate's capacitance, which rises as the ramp nears VREF. Its share of the error budget is given in the design notes and is kept.
+     - Design notes (converter section); row temp_error, whose benches include it.
+   * - F4
+     - Mismatch at 125 C reached 1.95 C at 3 sigma. Offsets are constant and read 1.7 times larger at 125 C than at -30 C after trim, and the copy pair's gain error follows gm/I over temperature.
+     - serious
+     - Contribution table in the design notes. The copy, the largest term, is now 8 um by 40 um a side, in strong inversion.
+     - Rows mismatch_cold and mismatch_hot on the extracted core.
+   * - F5
+     - The pytest case of the mismatch figures checked only their names.
+     - minor
+     - Known answers: exactly PTAT currents read 0 C, and a constant offset of +1 K and -1 K reads offset x (300.15 K - T) / (300.15 K + offset) at each end.
+     - tests/test_measure.py (test_mismatch_exact_ptat_reads_zero, test_mismatch_constant_offset_known_error).
+   * - F6
+     - The cell's NMOS mirror closes a negative-feedback loop at OUT, while the specification describes a positive-feedback current mirror.
+     - question
+     - Answered in the design notes: the cell is the follower form of the five-transistor cell and meets the same equation. The topology was not changed.
+     - Design notes (bias and PTAT stack section).

@@ -19,12 +19,13 @@ def main():
             print(f"{path}: missing, run the typical bench first", file=sys.stderr)
             return 1
         readings = {float(celsius): value for celsius, value in json.loads(path.read_text()).items()}
-        c1, c2 = trim.fit(readings)
-        residual = trim.errors(readings, c1, c2)
-        table[quantity] = {"c1": c1, "c2": c2,
+        coefficients = trim.fit(readings)
+        residual = trim.errors(readings, coefficients)
+        table[quantity] = {"coefficients": list(coefficients),
                            "readings": {str(k): v for k, v in sorted(readings.items())},
                            "residual_c": {str(k): round(v, 4) for k, v in sorted(residual.items())}}
-        print(f"{quantity}: c1 = {c1:.6g}, c2 = {c2:.6g}, residual {residual}")
+        shown = ", ".join(f"{c:.6g}" for c in coefficients)
+        print(f"{quantity}: coefficients {shown}, residual {residual}")
     trim.CORRECTION_FILE.write_text(json.dumps(table, indent=2) + "\n")
     return 0
 

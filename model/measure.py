@@ -110,9 +110,9 @@ def osc(folder):
 
 
 def tempco(folder):
-    c1, c2 = trim.load_correction("frequency")
+    correction = trim.load_correction("frequency")
     frequency = {celsius: Run(folder / name, celsius).frequency for celsius, name in TEMPCO_FILES.items()}
-    error = trim.errors(frequency, c1, c2)
+    error = trim.errors(frequency, correction)
     for celsius, value in frequency.items():
         figure(f"f_{int(celsius):+d}c_khz".replace("+", "p").replace("-", "m"), value / 1e3)
     figure("error_c", trim.worst(error.values()))
@@ -120,10 +120,10 @@ def tempco(folder):
 
 
 def supply(folder):
-    c1, c2 = trim.load_correction("frequency")
+    correction = trim.load_correction("frequency")
     frequency = {volts: Run(folder / name).frequency for volts, name in SUPPLY_FILES.items()}
     reference = frequency[1.20]
-    shift = [float(trim.temperature(value / reference, c1, c2) - trim.TRIM_CELSIUS)
+    shift = [float(trim.temperature(value / reference, correction) - trim.TRIM_CELSIUS)
              for value in frequency.values()]
     figure("shift_c", trim.worst(shift))
 
@@ -144,12 +144,12 @@ def late_vref(folder):
 
 
 def mismatch(folder):
-    c1, c2 = trim.load_correction("current")
+    correction = trim.load_correction("current")
     values = log_figures(folder, MISMATCH_NAMES.values())
     current = {celsius: values[name] for celsius, name in MISMATCH_NAMES.items()}
     if min(current.values()) <= 0:
         raise WaveformError(f"{folder}: charging current not positive: {current}")
-    error = trim.errors(current, c1, c2)
+    error = trim.errors(current, correction)
     figure("error_cold_c", error[-30.0])
     figure("error_hot_c", error[125.0])
     (folder / "currents.json").write_text(json.dumps({str(k): v for k, v in current.items()}))

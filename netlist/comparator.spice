@@ -5,7 +5,7 @@ xinp left INP tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xinn right INN tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xinp
 
 * TAIL
-xtail tail NB VSS VSS sg13_lv_nmos w=18u l=8u ng=18 as=3.4p ad=3.06p ps=26.8u pd=24.1u   ; 18 bias units, 0.9 uA
+xtail tail NB VSS VSS sg13_lv_nmos w=14u l=8u ng=14 as=2.72p ad=2.38p ps=21.44u pd=18.76u   ; 14 bias units, 0.7 uA
 
 * The cross pair equals the diodes, so the load conductance cancels and the first stage
 * integrates the overdrive. A larger cross pair adds hysteresis, which the slow ramp

@@ -54,12 +54,36 @@ def test_main_missing_waveform_fails(tmp_path, monkeypatch, capsys):
     assert "no such waveform file" in captured.err
 
 
-def test_mismatch_reads_deck_figures(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(
-        "ichg_m30_na = 162.0\nichg_p27_na = 200.0\nichg_p125_na = 265.3\n")
-    measure.mismatch(tmp_path)
+def mismatch_log(tmp_path, offset_kelvin=0.0, gain=0.68):
+    # ICHG in nA proportional to absolute temperature plus a constant offset in kelvin
+    lines = [f"{name} = {gain * (celsius + 273.15 + offset_kelvin):.9f}"
+             for celsius, name in measure.MISMATCH_NAMES.items()]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+@pytest.fixture
+def no_correction(monkeypatch):
+    monkeypatch.setattr(measure.trim, "load_correction", lambda quantity: (0.0, 0.0))
+
+
+def test_mismatch_exact_ptat_reads_zero(tmp_path, capsys, no_correction):
+    measure.mismatch(mismatch_log(tmp_path))
     found = figures(capsys)
-    assert set(found) == {"error_cold_c", "error_hot_c"}
+    assert found["error_cold_c"] == pytest.approx(0.0, abs=1e-5)
+    assert found["error_hot_c"] == pytest.approx(0.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("offset", [1.0, -1.0])
+def test_mismatch_constant_offset_known_error(tmp_path, capsys, no_correction, offset):
+    measure.mismatch(mismatch_log(tmp_path, offset_kelvin=offset))
+    found = figures(capsys)
+
+    # trimmed at 300.15 K, the offset reads as offset * (300.15 - T) / (300.15 + offset)
+    assert found["error_cold_c"] == pytest.approx(offset * 57.0 / (300.15 + offset), abs=1e-5)
+    assert found["error_hot_c"] == pytest.approx(-offset * 98.0 / (300.15 + offset), abs=1e-5)
+    assert found["error_cold_c"] * offset > 0
+    assert found["error_hot_c"] * offset < 0
 
 
 def test_mismatch_missing_value_fails(tmp_path):

@@ -2,7 +2,7 @@
 
 Fratick is a hard macro for the thermal-monitor channel of power-management chips on IHP SG13G2. Its output is a square wave whose frequency is proportional to absolute temperature, near 30 kHz at 27 C, and it draws under 5 uW from a 1.08 to 1.32 V supply. It uses sg13_lv MOS devices, rppd resistors and cap_cmim capacitors only. The PMIC counts OUT against its 10 MHz clock over 1 ms, applies one fixed curvature correction and trims the gain at one point, 27 C.
 
-Four stacked subthreshold PTAT cells give about 0.28 V at 27 C. Each cell is a 1:K pair with a positive-feedback current mirror and takes its tail current from a beta-multiplier bias. An OTA forces the stack voltage across an rppd resistor through an NMOS follower, and a cascoded PMOS copy of that current (ICHG) charges one of two 5.6 pF capacitors. A comparator on each capacitor trips at VREF and flips an SR latch, which steers ICHG to the other capacitor and resets the one that has just tripped. The buffered latch output is OUT.
+Four stacked subthreshold PTAT cells give about 0.28 V at 27 C. Each cell is a 1:K pair (K = 8) whose NMOS current mirror holds both branch currents equal, with OUT fed back to the K side, and takes its tail current from a beta-multiplier bias. An OTA forces the stack voltage across an rppd resistor through an NMOS follower, and a cascoded PMOS copy of that current (ICHG) charges one of two 5.6 pF capacitors. A comparator on each capacitor trips at VREF and flips an SR latch, which steers ICHG to the other capacitor and resets the one that has just tripped. The buffered latch output is OUT.
 
 ```
      +------+              PB, NB
@@ -53,17 +53,27 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 
 Rows not yet met, and every part of the specification not built yet, are listed in signoff/pending with their reasons. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review of the plan is in the design review.
 
+## Layout
+
+The core (bias with its start-up, the PTAT stack and the converter) is drawn by a KLayout script from the kit's device cells, 210.7 um by 335.7 um. Each cell's unit device sits at the centre of its row of nine pair devices, with dummies at the ends, the mirror halves and the copy are interleaved, and the OTA input pair is a cross-coupled quad. The GDS is built into build/layout/ and never committed. The comparators, oscillator and buffer are not drawn yet and run from their schematics.
+
+![Core layout](doc/core_layout.png)
+
 ## Use
 
-The project needs ngspice (45 or later), the IHP SG13G2 kit under $PDK_ROOT, Python 3 and the sign-off command `signoff`. `signoff run` is the project's sign-off, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice (45 or later), KLayout, Magic and Netgen, the IHP SG13G2 kit under $PDK_ROOT, Python 3 and the sign-off command `signoff`. `signoff run` is the project's sign-off, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at typical and prints frequency and power |
-| `make test` | runs the pytest cases of the measurement code, then `signoff run signoff/fratick.toml` |
+| `make test` | runs the pytest cases, the layout rule measurement, then `signoff run` on signoff/core.toml and signoff/fratick.toml |
+| `make layout` | draws the core into build/layout/core.gds |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the core's GDS, and fails on a violation |
+| `make layout-png` | redraws doc/core_layout.png from the GDS |
 | `make correction` | refits the fixed curvature correction at typical and writes model/correction.json |
+| `make crossings` | runs the block benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml, outside CI) |
 
-Both `make sim` and `make test` build the Python environment in build/venv first. CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
+The make targets build the Python environment in build/venv first. CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
 
 ## Files
 
@@ -71,7 +81,9 @@ Both `make sim` and `make test` build the Python environment in build/venv first
 |---|---|
 | netlist/ | one hand-written subcircuit a block: bias, ptat_cell, ptat_stack, vtoi, core, comparator, oscillator, buffer, fratick |
 | benches/ | ngspice decks, one a bench of signoff/fratick.toml |
+| layout/ | the core's drawing script, its picture script and the rule measurement |
 | model/ | period, frequency and trim-error code used by the benches, and the fixed correction |
 | tests/ | pytest cases with known answers, and the planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and design review |
+| signoff/ | sign-off configurations (whole macro, drawn core), the locked limits and the pending list |
+| crossings/ | the crossing corners, kept out of CI, and their summary script |
+| doc/ | design notes, design review and the core's layout picture |
