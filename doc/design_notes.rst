@@ -8,7 +8,7 @@ Bias and PTAT stack
 -------------------
 
 - **Wide weak-inversion cell mirror collapsed at fast_hot.** A 20 um by 10 um NMOS mirror leaked more than the 50 nA branch and MID fell to 5 mV. Each side is now 4 um wide sections in series (bench stack).
-- **Cell mirror offset of about 0.85 mV.** A single 1 um by 10 um mirror was over the 0.3 mV share of the budget. The four-section series mirror has about 80 um2 a side.
+- **Cell mirror offset of about 0.85 mV.** A single 1 um by 10 um mirror was over the 0.3 mV share of the budget. The series mirror now has 140 um2 a side.
 - **Stack voltage lost 2 to 7% at fast_hot** with the pair at 2 or 3 um. The pair is now 36 um by 4 um, the K side repeated instances.
 - **Bottom cell's unit pair device left saturation at fast_hot** with a narrow 1 um mirror, because MID sat too high. The 4 um mirror lowers MID.
 - **The stack's hot-end slope moved with process.** At 125 C each pair device leaks from drain to well about 0.1 pA per mV of reverse bias and per um of gate width, whatever its drain area, and a thousand times less at 27 C. With 100 nA a cell, the K devices leaked about 6 nA into OUT, and the unit device leaked into MID at a different reverse bias, so the 1:K ratio moved at 125 C. At fast_hot the K side's Vsg also fell under 4 kT/q. VP(125 C)/VP(27 C) departed from the exact PTAT ratio by +3.67% at typ, +5.77% at slow_cold and -0.47% at fast_hot, while the -30 C end agreed within 0.1% (bench stack at -30, 27 and 125 C with PED held at 0.1 V). We tried:
@@ -20,15 +20,15 @@ Bias and PTAT stack
 
   K fell from 9 to 8, so that the unit device sits at the centre of a row of nine (B B B B A B B B B), and R fell to 1.38 MOhm to keep 30.0 kHz at typ. With the converter's own pedestal, which rises from 0.10 V at -30 C to 0.17 V at 125 C, the stack departs from PTAT by +2.78% at typ, +3.05% at slow_cold and +2.37% at fast_hot (bench stack_slope). That spread of 0.68% is above the 0.4% we aimed for, because the mirror drains of the upper cells sit higher when the pedestal rises. The temperature error it leaves is within the limit at every corner (whole circuit section).
 - **Supply power of 4.92 uW with the larger tails** (bench osc at typ), too close to the 5 uW limit. The comparator tails went from 18 to 14 bias units, which gives 4.44 uW, with dead time 0.278% at typ and 0.296% at fast_hot.
-- **Stack bench overstated the bottom cell's margin at -30 C.** It held PED at 0.1 V, but the converter's pedestal follows ICHG, 84 mV at slow_cold and 143 mV at fast_hot. The stack bench now runs the stack on the converter, and the pedestal resistor is 1.2 times larger (0.61 MOhm), so that PED is 0.10 V at slow_cold. The drain-end section of each mirror side is now 5 um long instead of 10 um, so the sections below it work in their linear region and leave the bottom cell's OUT side more room. The locked row stack_headroom (slow_cold, -30 C) reads 19.8 mV (bench stack).
-- **Saturation margin at 125 C is still short.** The project row stack_margin_ends asks for 4 kT/q (137 mV at 125 C) on every stack device at -30 and 125 C at every corner. At 125 C the top cell's diode section (x4.xmna1), whose Vds is its own Vgs, has -1.3 mV at typ and -33.6 mV at fast_hot (bench stack with ``--at temp=125``). Three attempts are recorded: a pedestal held at 0.2 V (-16, +14 and -45 mV at typ, slow_cold and fast_hot, with the slope spread at 0.74%), wider mirror sections (6 um, -29, -6 and -51 mV, spread 1.6%), and the kept pedestal and mirror above (-1.3, +22.8 and -33.6 mV). Every change that gives the diode more Vgs widens the hot-end spread, which weighs more on temp_error. The row stays in signoff/pending.
+- **Stack bench overstated the bottom cell's margin at -30 C.** It held PED at 0.1 V, but the converter's pedestal follows ICHG, 84 mV at slow_cold and 143 mV at fast_hot. The stack bench now runs the stack on the converter, and the pedestal resistor is 1.2 times larger (0.61 MOhm), so that PED is 0.10 V at slow_cold. The drain-end section of each mirror side is now 5 um long instead of 10 um, so the sections below it work in their linear region and leave the bottom cell's OUT side more room. The locked row stack_headroom (slow_cold, -30 C) reads 19.8 mV (bench stack, in CI).
+- **Saturation margin at 125 C is still short.** The project row stack_margin_ends asks for 4 kT/q (137 mV at 125 C) on every stack device at -30 and 125 C at every corner. At 125 C the top cell's diode section (x4.xmna1), whose Vds is its own Vgs, has -1.3 mV at typ and -33.6 mV at fast_hot (bench stack with ``--at temp=125``). Three attempts are recorded: a pedestal held at 0.2 V (-16, +14 and -45 mV at typ, slow_cold and fast_hot, with the slope spread at 0.74%), wider mirror sections (6 um, -29, -6 and -51 mV, spread 1.6%), and the kept pedestal and mirror above (-1.3, +22.7 and -33.6 mV). Every change that gives the diode more Vgs widens the hot-end spread, which weighs more on temp_error. The row stays in signoff/pending.
 - **The cell's loop.** The cell is a five-transistor amplifier: the unit device and the K devices form a pair on one tail, the NMOS mirror is its load, and OUT drives the K side's gate. The loop around OUT is negative, so OUT follows IN with an offset of eta VT ln K. The positive-feedback current mirror that the specification names (as in the five-transistor cell of Section 3 of "Design of a Low Power Temperature Sensor Based on Sub-Threshold Performance of Carbon Nanotube Transistors", Zanjani and others, 2022) forces the same equal branch currents and gives the same eta VT ln K, but needs a start-up of its own and a loop gain under one. In the follower form the mirror still forces the two branch currents equal, the K ratio still comes from the widths, and the tail comes from the bias. Every cell has one operating point and a single pole at OUT, so we kept it.
 - **Start-up node leaked 6.6 nA** through a thin-oxide MOS capacitor once it reached VDD. The start-up capacitor is a cap_cmim.
 - **Injector leaked 0.47 nA at fast_hot** at 0.5 um by 1 um. It is now 0.3 um by 2 um and leaks 0.18 nA (bench bias_leak, injector_na).
 - **Slope factor read wrong at 125 C** with the drain reverse-biased, because the drain-well junction leaks 1 to 2 nA against 5.6 nA. The eta bench lets each well follow its source through a bench buffer.
 - **A probe of a device that does not exist voids the run.** The benches keep no such probes. The extracted core has renumbered devices, so the start-up branch current is read from the bias alone (bench bias_leak), not from bias_start.
 - **Bias start-up with its real load settles in 65 us at slow_cold**, against about 20 us for the bias alone, because the current wanders by 1 to 2% between 20 and 60 us. The row (100 us) is met. The cause (the vtoi loop or the comparators coupling onto PB and NB) is not yet found.
-- **The bias self-starts without its injector at typ and fast_hot.** Only slow_cold stays at zero current, so the planted fault that opens the start-up branch fails bias_startup there alone.
+- **The bias self-starts without its injector at typ and fast_hot.** Only slow_cold stays at zero current, so the planted fault that opens the start-up branch fails bias_startup there. With the larger stack tails and the extracted core, typ also starts by itself only after 100.0 us, at the limit (bench bias_start with the patch applied, in a copy).
 
 Voltage-to-current converter
 ----------------------------
@@ -67,7 +67,7 @@ Voltage-to-current converter
        - 0.65
        - 1.10
 
-  The bias units of the tails barely matter, because a cell's voltage does not depend on its current in weak inversion. The 50 fixed-seed samples of the extracted core give 0.77 C at -30 C and 1.31 C at 125 C (3 sigma about the mean, bench mismatch at typ). The rest comes from current-factor and size mismatch, which the table leaves out. The cell mirror and the OTA mirror are the next terms to grow if the 1.05 C we aim for is wanted. A longer OTA mirror brings back the pole-zero doublet of the phase margin entry below, and a larger cell mirror widens the stack's hot-end spread.
+  The bias units of the tails barely matter, because a cell's voltage does not depend on its current in weak inversion. The 50 fixed-seed samples of the extracted core give a 3-sigma spread of 0.77 C at -30 C and 1.30 C at 125 C (bench mismatch at typ). The rest comes from current-factor and size mismatch, which the table leaves out. The cell mirror and the OTA mirror are the next terms to grow if the 1.05 C we aim for is wanted. A longer OTA mirror brings back the pole-zero doublet of the phase margin entry below, and a larger cell mirror widens the stack's hot-end spread.
 - **Copy cascode left saturation near VREF at fast 125 C and 1.08 V.** With the copy at 8 um by 40 um and its cascode bias at 1 um by 160 um, the copy took 0.51 V at fast_hot and the cascode had no room left once the ramp neared 0.6 V. The ramp slowed by 2.3% between 0.1 and 0.5 V (bench osc in crossings/crossings.toml at cross_fast_hot_low). The cascode bias diode is now 1 um by 100 um. The ramp then slows by 0.63% at that crossing against 0.56% at fast_hot, and OUT is 0.28% slower at 1.08 V than at 1.32 V at fast 125 C.
 - **The ramp slows near VREF at fast_hot.** The ramp's slope falls by 0.56% between 0.1 and 0.5 V at fast_hot, by 0.22% at typ and by 0.02% at slow_cold (bench osc, slopes read from the capacitor waveforms). It is not the current: the core's ICHG moves by only 0.06% between 0.1 and 0.5 V at 125 C at every corner (bench core with the capacitor node held at either voltage). It is the comparator input gate's capacitance, which grows as the ramp nears VREF and the input device leaves weak inversion, earlier where the threshold is low. The period depends only on the charge taken to reach VREF, and that charge is 0.22% above the linear ramp at fast_hot, 0.11% at typ and 0.04% at slow_cold. We estimate the part that process moves at one temperature at about 0.1% at 125 C, or 0.4 C of the error budget, from these three figures. The whole-circuit tempco runs include it, and we kept it.
 - **The converter's static error grows at 125 C.** V(TOP) falls short of VP by 0.03% at 27 C at every corner, and at 125 C by 0.18% at typ, 0.55% at slow_cold's process and supply and 0.15% at fast_hot (bench core on the schematic with ``--at temp=27,125``, V(TOP) against VP). The typical part is in the fixed correction. The 0.37% that slow process adds at 125 C is in the tempco runs, where it partly cancels the stack's own rise at slow_cold. The loop bench reads a loop gain of only 10.5 dB at 10 Hz at slow_cold with ``--at temp=125``, against 40 to 44 dB at typ and fast_hot, which does not agree with the static error above (a loop gain near 180). The cause of that reading is not found yet. The phase margin there is 101 degrees.
@@ -88,10 +88,11 @@ Comparator, oscillator and buffer
 Whole circuit
 -------------
 
-- **Temperature error of 7.1 C at slow_cold and -13.4 C at fast_hot**, both at 125 C, against 1.2 C at typ (bench tempco, correction fitted at typ). The oscillator was not the cause. The core alone gave ICHG(125 C)/ICHG(27 C) of 1.368 at slow_cold, 1.343 at typ and 1.293 at fast_hot, while ICHG(-30 C)/ICHG(27 C) agreed within 0.1% (bench mismatch, sample 0, at each corner). The cause was the stack's hot end (first entry of the stack section). After that fix the error is -0.37 C at slow_cold and -1.52 C at fast_hot, both at 125 C (bench tempco on the extracted core, with the correction below).
+- **Temperature error of 7.1 C at slow_cold and -13.4 C at fast_hot**, both at 125 C, against 1.2 C at typ (bench tempco, correction fitted at typ). The oscillator was not the cause. The core alone gave ICHG(125 C)/ICHG(27 C) of 1.368 at slow_cold, 1.343 at typ and 1.293 at fast_hot, while ICHG(-30 C)/ICHG(27 C) agreed within 0.1% (bench mismatch, sample 0, at each corner). The cause was the stack's hot end (first entry of the stack section). After that fix the error is -0.38 C at slow_cold and -1.52 C at fast_hot, both at 125 C (bench tempco on the extracted core, in CI, with the correction below).
+- **Supply shift grew from -0.06 C to -0.30 C at 27 C** (bench supply, in CI) once the cascode bias diode was shortened to 100 um, because the copy's cascode has less drain voltage at 1.08 V. It stays within the 1.0 C limit.
 - **A quadratic correction left -0.87 C at 85 C at typ.** Once the stack was fixed, f(T)/f(27 C) lies above the PTAT line at -30 C (+0.35%) and at 125 C (+0.75%) and below it at 85 C (-0.11%), a shape that two coefficients in f/f(27 C) cannot follow. The fixed correction now has three, fitted at typ by ``make correction``, so it is exact at the four check temperatures at typ. Between them the error is not measured on transistors. The core's ICHG correction for the mismatch rows keeps two coefficients, since that bench has two temperatures besides 27 C.
 - **One runt pulse on OUT when VREF arrives late at fast_hot.** In the late_vref run of the CI at fast_hot, OUT rises at 200.23 us, with VREF still near 14 mV, and again 0.27 us later. Regular periods of 21.09 us follow. While VREF is that low, the comparator on the capacitor in reset sits at its offset, and the latch toggles once before it settles. OUT stays low for the whole 200 us before VREF arrives, and the typ and slow_cold runs show no runt. The runt falls inside the start-up time that the row startup_late_reference measures (42.1 us). A PMIC that counts from the end of start-up never sees it. Not changed.
-- **Mismatch at 125 C reached 1.95 C at 3 sigma** (bench mismatch, 50 samples at typ), against 1.5 C, while -30 C gave 1.16 C. The copy was the largest term (contribution table in the converter section). It now gives 1.31 C at 125 C and 0.77 C at -30 C on the extracted core.
+- **Mismatch at 125 C reached 1.95 C at 3 sigma** (bench mismatch, 50 samples at typ), against 1.5 C, while -30 C gave 1.16 C. The copy was the largest term (contribution table in the converter section). It now gives -1.41 to 1.20 C at 125 C and -0.71 to 0.83 C at -30 C on the extracted core (mean and 3 sigma, bench mismatch in CI).
 
 Crossings
 ---------
@@ -127,7 +128,7 @@ Crossings
      - 3.3 at 125 C
      - -34.6 at 125 C
 
-Every block works at every crossing. stack_margin_ends misses at 125 C on the fast crossings, as it does at fast_hot (stack section). The first run of the whole-circuit osc bench at the fast and hot crossing (ff, 125 C, 1.08 V) found the copy cascode out of saturation near VREF, which is fixed (converter section). The osc bench there now gives 48.84 kHz against 48.97 kHz at fast_hot, and 20.08 kHz at ss, -30 C and 1.32 V against 20.04 kHz at slow_cold. The whole-circuit benches other than osc were not run at the crossings.
+Every block works at every crossing. stack_margin_ends misses at 125 C on the fast crossings, as it does at fast_hot (stack section). The first run of the whole-circuit osc bench at the fast and hot crossing (ff, 125 C, 1.08 V) found the copy cascode out of saturation near VREF, which is fixed (converter section). The osc bench there now gives 48.84 kHz against 48.97 kHz at fast_hot (CI), and 20.08 kHz at ss, -30 C and 1.32 V against 20.04 kHz at slow_cold (CI). The whole-circuit benches other than osc were not run at the crossings.
 
 Layout
 ------
@@ -140,4 +141,4 @@ The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py 
 CI run time
 -----------
 
-A whole ``.ci/run`` on a clean clone with an empty HOME took 549 s on 8 cores, with ``signoff run`` judging the specification rows in 534 s of it. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, which took 6.5 to 7 minutes for four temperatures of 700 us when run alone with ``signoff sim``.
+A whole ``.ci/run`` on a clean clone with an empty HOME took 1170 s on 8 cores. Drawing the core, the rule measurement and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) take under a minute of it, and the specification rows of signoff/fratick.toml 1101 s. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, four temperatures of 700 us each, which became about twice as long (up to 16 minutes with the machine loaded) once the core ran from its extraction and the stack from 1.6 uA. The CI run time was 549 s before.

@@ -23,7 +23,7 @@ The last column names the bench, row or test of this project that now covers the
    * - R2
      - Two integrating comparator stages at 1 uA take about 72 ns at fast_hot, 0.64% of the period.
      - serious
-     - Ping-pong gives comparator and latch the whole 0.5%. Regenerative first-stage load, 0.9 uA a comparator.
+     - Ping-pong gives comparator and latch the whole 0.5%. Regenerative first-stage load, 0.9 uA a comparator in the plan, 0.7 uA since the stack took more current.
      - Row dead_time; osc prints delay_ns at every corner.
    * - R3
      - With eta 1.21 to 1.25 on long devices, K = 8 gives 260 mV and typical lands near 27 kHz.
@@ -79,7 +79,7 @@ The last column names the bench, row or test of this project that now covers the
      - At 125 C the pair devices leak from drain to well in proportion to their width, and the unit and K sides of a cell leak at different reverse biases. The 1:K ratio moves, so VP(125 C)/VP(27 C) departs from PTAT by -0.5% at fast_hot and +5.8% at slow_cold, and one fixed correction cannot follow it.
      - serious
      - Eight bias units (400 nA) a cell instead of two, K = 8, so the leakage is under 1% of a branch and the K side has more Vsg. The ratio's departure is now +2.37 to +3.05% over the three corners with the converter's own pedestal. Dummies, narrower pairs and other mirror sizes were tried first and are recorded in the design notes.
-     - Bench stack_slope (printed at every corner); row temp_error at every corner; project row stack_margin_ends, which is still missed at 125 C and listed in signoff/pending.
+     - Bench stack_slope (no row, so CI does not run it; ``signoff sim signoff/fratick.toml stack_slope --corner typ,slow_cold,fast_hot``); row temp_error at every corner; project row stack_margin_ends, which is still missed at 125 C and listed in signoff/pending.
    * - F2
      - The fixed correction fitted at typ left -1.18 C at 85 C.
      - serious

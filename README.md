@@ -29,29 +29,31 @@ Four stacked subthreshold PTAT cells give about 0.28 V at 27 C. Each cell is a 1
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet). They come from `signoff run signoff/fratick.toml` as `.ci/run` runs it on a clean clone (SIGNOFF OPEN). The mismatch rows are 3 sigma of 50 fixed-seed samples of the core at typ.
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/fratick.toml). The core (bias, PTAT stack and converter) is simulated from its extracted layout wherever a bench holds it whole. The comparators, oscillator and buffer are not drawn yet, so the whole-circuit rows run the extracted core with those blocks from their schematics. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ.
 
-| Row | Limit | typ | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Supply power (uW) | at most 5 | 3.50 | | | met |
-| Frequency at 27 C (kHz) | 28.5 to 31.5 | 29.77 | | | met |
-| Frequency at each corner (kHz) | 15 to 60 | 29.77 | 20.02 | 47.42 | met |
-| Temperature error after correction and trim (C) | within 2.0 | -1.18 | 7.10 | -13.39 | unmet, pending |
-| Error shift over supply at 27 C (C) | at most 1.0 | -0.057 | -0.073 | -0.054 | met |
-| Mismatch at -30 C, 3 sigma (C) | within 1.5 | -1.16 to 1.07 | | | met |
-| Mismatch at 125 C, 3 sigma (C) | within 1.5 | -1.77 to 1.95 | | | unmet, pending |
-| Start-up from the supply ramp (us) | at most 500 | 73.1 | 131.9 | 35.6 | met |
-| Start-up with VREF 200 us late (us) | at most 500 | 67.9 | 52.5 | 42.1 | met |
-| Stack voltage at 27 C (mV) | 250 to 310 | 282.2 | | | met |
-| Stack saturation margin (mV) | at least 0 | | 35.2 | | met |
-| Dead time (% of period) | at most 0.5 | 0.234 | 0.214 | 0.235 | met |
-| Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0099 | 0.0054 | 0.030 | met |
-| OTA loop phase margin (deg) | at least 60 | 69.0 | 71.9 | 65.7 | met |
-| Bias start-up (us) | at most 100 | 27.8 | 65.2 | 9.7 | met |
-| Model against transistors (%) | within 2 | | | | no model yet, pending |
-| Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | | | | no model yet |
+| Row | Limit | typ | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Supply power (uW) | at most 5 | 4.44 | | | extracted core, schematic oscillator | met |
+| Frequency at 27 C (kHz) | 28.5 to 31.5 | 29.85 | | | extracted core, schematic oscillator | met |
+| Frequency at each corner (kHz) | 15 to 60 | 29.85 | 20.04 | 48.97 | extracted core, schematic oscillator | met |
+| Temperature error after correction and trim (C) | within 2.0 | 0.00 | -0.38 | -1.52 | extracted core, schematic oscillator | met |
+| Error shift over supply at 27 C (C) | at most 1.0 | -0.30 | -0.32 | -0.29 | extracted core, schematic oscillator | met |
+| Mismatch at -30 C, 3 sigma (C) | within 1.5 | -0.71 to 0.83 | | | extracted core | met |
+| Mismatch at 125 C, 3 sigma (C) | within 1.5 | -1.41 to 1.20 | | | extracted core | met |
+| Start-up from the supply ramp (us) | at most 500 | 63.1 | 87.5 | 41.2 | extracted core, schematic oscillator | met |
+| Start-up with VREF 200 us late (us) | at most 500 | 66.3 | 100.9 | 32.9 | extracted core, schematic oscillator | met |
+| Stack voltage at 27 C (mV) | 250 to 310 | 276.6 | | | schematic stack and converter | met |
+| Stack saturation margin (mV) | at least 0 | | 19.8 | | schematic stack and converter | met |
+| Stack margin at -30 and 125 C, project row (mV) | at least 0 | 16.0, -1.3 | 19.8, 22.7 | 12.6, -33.6 | schematic stack and converter | unmet at 125 C, pending |
+| Dead time (% of period) | at most 0.5 | 0.276 | 0.249 | 0.291 | extracted core, schematic oscillator | met |
+| Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0100 | 0.0056 | 0.0295 | extracted core, schematic switches | met |
+| OTA loop phase margin (deg) | at least 60 | 70.1 | 72.7 | 67.3 | schematic converter | met |
+| Bias start-up (us) | at most 100 | 28.9 | 35.8 | 22.1 | extracted core, schematic comparators | met |
+| Core ICHG at 27 C, project row (nA) | 100.8 to 403.2 | 202.3 | 183.5 | 225.2 | extracted core (signoff/core.toml) | met |
+| Model against transistors (%) | within 2 | | | | | no model yet, pending |
+| Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | | | | | no model yet |
 
-Rows not yet met, and every part of the specification not built yet, are listed in signoff/pending with their reasons. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review of the plan is in the design review.
+The temperature error is zero at typ by construction, because the fixed correction is fitted to the typical run at the four check temperatures (-30, 27, 85 and 125 C). Rows not yet met, and every part of the specification not built yet, are listed in signoff/pending with their reasons. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review.
 
 ## Layout
 
