@@ -133,7 +133,7 @@ Every block works at every crossing. stack_margin_ends misses at 125 C on the fa
 Layout
 ------
 
-The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py from the kit's device cells, 210.7 um by 335.7 um. ``signoff run signoff/core.toml`` passes DRC and LVS (142 devices), and every bench that holds the core whole simulates its extracted netlist. layout/rule_check.py measures LU.b and the wide-metal spacing rules on the same GDS.
+The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py from the kit's device cells, 210.7 um by 335.7 um. ``signoff run signoff/core.toml`` passes DRC and LVS (142 devices), and every bench that holds the core whole simulates its extracted netlist. The stack and loop benches stay on the schematic, because the first reads device operating points by name and the second opens the loop inside the converter. layout/rule_check.py measures LU.b and the wide-metal spacing rules on the same GDS.
 
 - **Pair devices out of reach of their well ties.** Well ties along the top of the 36 um pair row left the far ends of the devices more than 20 um from a tie (LU.a). Every gap in the row now holds a 1 um tie column, so each device still has identical neighbours. The two halves of the OTA quad are split by a VDD tie rail for the same reason.
 - **The open start-up fault must reach the extracted core.** Its patch changes the bias netlist and layout/core.py alike, and the fault's build redraws the GDS, so that bias_startup fails at slow_cold on the extracted netlist.
