@@ -3,7 +3,7 @@
 * TAIL
 * Eight bias units, 400 nA. At 125 C each pair device leaks about 0.1 pA per mV
 * and per um of width from drain to well; with 200 nA a side that leak stays
-* small enough that VP(125 C)/VP(27 C) moves by 0.25% over the process corners,
+* small enough that VP(125 C)/VP(27 C) moves by 0.7% over the process corners,
 * against 6% with two units.
 XMT1 TAIL PB VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; unit source, 50 nA
 XMT2 TAIL PB VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; unit source, 50 nA

@@ -79,4 +79,4 @@ def test_committed_correction_loads():
     for quantity in ("frequency", "current"):
         coefficients = trim.load_correction(quantity)
         assert 2 <= len(coefficients) <= 3
-        assert all(abs(c) < 10 for c in coefficients)
+        assert all(abs(c) < 1 for c in coefficients)
