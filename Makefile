@@ -23,11 +23,16 @@ signoff: $(PYTHON) build/layout/core.gds
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
-# fixed correction, refitted from the typical tempco and mismatch runs
+# fixed correction, refitted from the model and the core's mismatch bench at typ
 correction: $(PYTHON) build/layout/core.gds
-	signoff sim $(CONFIG) tempco --corner typ
+	rm -rf build/signoff/fratick.sim.model
+	signoff sim $(CONFIG) model --corner typ --at temp=27
 	signoff sim $(CONFIG) mismatch --corner typ --samples 0
 	$(PYTHON) -m model.fit_correction
+
+# datasheet plots, from the last signoff run of the whole macro
+plots: $(PYTHON)
+	$(PYTHON) -m model.plots build/signoff/fratick
 
 venv: $(PYTHON)
 
@@ -60,7 +65,7 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py $(PYTHON)
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT := build/signoff/crossings
 CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_slow_passives_fast cross_fast_passives_slow
-BLOCK_BENCHES := eta stack stack_slope bias_start bias_leak core loop osc_block leakage reset_length
+BLOCK_BENCHES := stack stack_slope bias_start bias_leak core loop osc_block leakage reset_length
 
 .PHONY: crossings
 

@@ -7,7 +7,6 @@ from pathlib import Path
 # Figures each bench prints only once it has settled. A run that lacks one of
 # them stopped short, even where signoff itself found nothing wrong.
 SETTLED = {
-    "eta": ["eta_pmos", "eta_local", "eta_diode", "cell_mv", "vsg_k_mv", "vt_mv"],
     "stack": ["vptat_mv", "sat_margin_mv", "ibias_na"],
     "stack_slope": ["hot_pct", "cold_pct"],
     "bias_start": ["time_us", "ibias_na", "inb_na"],

@@ -25,7 +25,7 @@ Bias and PTAT stack
 - **The cell's loop.** The cell is a five-transistor amplifier: the unit device and the K devices form a pair on one tail, the NMOS mirror is its load, and OUT drives the K side's gate. The loop around OUT is negative, so OUT follows IN with an offset of eta VT ln K. The positive-feedback current mirror that the specification names (as in the five-transistor cell of Section 3 of "Design of a Low Power Temperature Sensor Based on Sub-Threshold Performance of Carbon Nanotube Transistors", Zanjani and others, 2022) forces the same equal branch currents and gives the same eta VT ln K, but needs a start-up of its own and a loop gain under one. In the follower form the mirror still forces the two branch currents equal, the K ratio still comes from the widths, and the tail comes from the bias. Every cell has one operating point and a single pole at OUT, so we kept it.
 - **Start-up node leaked 6.6 nA** through a thin-oxide MOS capacitor once it reached VDD. The start-up capacitor is a cap_cmim.
 - **Injector leaked 0.47 nA at fast_hot** at 0.5 um by 1 um. It is now 0.3 um by 2 um and leaks 0.18 nA (bench bias_leak, injector_na).
-- **Slope factor read wrong at 125 C** with the drain reverse-biased, because the drain-well junction leaks 1 to 2 nA against 5.6 nA. The eta bench lets each well follow its source through a bench buffer.
+- **Slope factor read wrong at 125 C** with the drain reverse-biased, because the drain-well junction leaks 1 to 2 nA against 5.6 nA. The pair deck now ties each device's gate and drain to ground and its well to its source, as the K side of the cell works.
 - **A probe of a device that does not exist voids the run.** The benches keep no such probes. The extracted core has renumbered devices, so the start-up branch current is read from the bias alone (bench bias_leak), not from bias_start.
 - **Bias start-up with its real load settles in 65 us at slow_cold**, against about 20 us for the bias alone, because the current wanders by 1 to 2% between 20 and 60 us. The row (100 us) is met. The cause (the vtoi loop or the comparators coupling onto PB and NB) is not yet found.
 - **The bias self-starts without its injector at typ and fast_hot.** Only slow_cold stays at zero current, so the planted fault that opens the start-up branch fails bias_startup there. With the larger stack tails and the extracted core, typ also starts by itself only after 100.0 us, at the limit (bench bias_start with the patch applied, in a copy).
@@ -67,7 +67,7 @@ Voltage-to-current converter
        - 0.65
        - 1.10
 
-  The bias units of the tails barely matter, because a cell's voltage does not depend on its current in weak inversion. The 50 fixed-seed samples of the extracted core give a 3-sigma spread of 0.77 C at -30 C and 1.30 C at 125 C (bench mismatch at typ). The rest comes from current-factor and size mismatch, which the table leaves out. The cell mirror and the OTA mirror are the next terms to grow if the 1.05 C we aim for is wanted. A longer OTA mirror brings back the pole-zero doublet of the phase margin entry below, and a larger cell mirror widens the stack's hot-end spread.
+  The bias units of the tails barely matter, because a cell's voltage does not depend on its current in weak inversion. The 50 fixed-seed samples of the extracted core give a 3-sigma spread of 0.77 C at -30 C and 1.30 C at 125 C (bench mismatch at typ). The model bench now computes this table from the kit's coefficients and the devices' own operating points at every corner (system model section). Its current-factor and size terms stay under 0.003 C at 1 sigma, so the rest is the uncertainty of a 3-sigma figure from 50 samples, about 10%. The cell mirror and the OTA mirror are the next terms to grow if the 1.05 C we aim for is wanted. A longer OTA mirror brings back the pole-zero doublet of the phase margin entry below, and a larger cell mirror widens the stack's hot-end spread.
 - **Copy cascode left saturation near VREF at fast 125 C and 1.08 V.** With the copy at 8 um by 40 um and its cascode bias at 1 um by 160 um, the copy took 0.51 V at fast_hot and the cascode had no room left once the ramp neared 0.6 V. The ramp slowed by 2.3% between 0.1 and 0.5 V (bench osc in crossings/crossings.toml at cross_fast_hot_low). The cascode bias diode is now 1 um by 100 um. The ramp then slows by 0.63% at that crossing against 0.56% at fast_hot, and OUT is 0.28% slower at 1.08 V than at 1.32 V at fast 125 C.
 - **The ramp slows near VREF at fast_hot.** The ramp's slope falls by 0.56% between 0.1 and 0.5 V at fast_hot, by 0.22% at typ and by 0.02% at slow_cold (bench osc, slopes read from the capacitor waveforms). It is not the current: the core's ICHG moves by only 0.06% between 0.1 and 0.5 V at 125 C at every corner (bench core with the capacitor node held at either voltage). It is the comparator input gate's capacitance, which grows as the ramp nears VREF and the input device leaves weak inversion, earlier where the threshold is low. The period depends only on the charge taken to reach VREF, and that charge is 0.22% above the linear ramp at fast_hot, 0.11% at typ and 0.04% at slow_cold. We estimate the part that process moves at one temperature at about 0.1% at 125 C, or 0.4 C of the error budget, from these three figures. The whole-circuit tempco runs include it, and we kept it.
 - **The converter's static error grows at 125 C.** V(TOP) falls short of VP by 0.03% at 27 C at every corner, and at 125 C by 0.18% at typ, 0.55% at slow_cold's process and supply and 0.15% at fast_hot (bench core on the schematic with ``--at temp=27,125``, V(TOP) against VP). The typical part is in the fixed correction. The 0.37% that slow process adds at 125 C is in the tempco runs, where it partly cancels the stack's own rise at slow_cold. The loop bench reads a loop gain of only 10.5 dB at 10 Hz at slow_cold with ``--at temp=125``, against 40 to 44 dB at typ and fast_hot, which does not agree with the static error above (a loop gain near 180). The cause of that reading is not found yet. The phase margin there is 101 degrees.
@@ -90,9 +90,30 @@ Whole circuit
 
 - **Temperature error of 7.1 C at slow_cold and -13.4 C at fast_hot**, both at 125 C, against 1.2 C at typ (bench tempco, correction fitted at typ). The oscillator was not the cause. The core alone gave ICHG(125 C)/ICHG(27 C) of 1.368 at slow_cold, 1.343 at typ and 1.293 at fast_hot, while ICHG(-30 C)/ICHG(27 C) agreed within 0.1% (bench mismatch, sample 0, at each corner). The cause was the stack's hot end (first entry of the stack section). After that fix the error is -0.38 C at slow_cold and -1.52 C at fast_hot, both at 125 C (bench tempco on the extracted core, in CI, with the correction below).
 - **Supply shift grew from -0.06 C to -0.30 C at 27 C** (bench supply, in CI) once the cascode bias diode was shortened to 100 um, because the copy's cascode has less drain voltage at 1.08 V. It stays within the 1.0 C limit.
-- **A quadratic correction left -0.87 C at 85 C at typ.** Once the stack was fixed, f(T)/f(27 C) lies above the PTAT line at -30 C (+0.35%) and at 125 C (+0.75%) and below it at 85 C (-0.11%), a shape that two coefficients in f/f(27 C) cannot follow. The fixed correction now has three, fitted at typ by ``make correction``, so it is exact at the four check temperatures at typ. Between them the error is not measured on transistors. The core's ICHG correction for the mismatch rows keeps two coefficients, since that bench has two temperatures besides 27 C.
+- **A quadratic correction left -0.87 C at 85 C at typ.** Once the stack was fixed, f(T)/f(27 C) lies above the PTAT line at -30 C (+0.35%) and at 125 C (+0.75%) and below it at 85 C (-0.11%), a shape that two coefficients in f/f(27 C) cannot follow. The fixed correction now has three, fitted at typ by ``make correction``, so it was exact at the four check temperatures at typ. Between them the error was not measured on transistors. The correction is now fitted to the model's record in 5 C steps (system model section). The core's ICHG correction for the mismatch rows keeps two coefficients, since that bench has two temperatures besides 27 C.
 - **One runt pulse on OUT when VREF arrives late at fast_hot.** In the late_vref run of the CI at fast_hot, OUT rises at 200.23 us, with VREF still near 14 mV, and again 0.27 us later. Regular periods of 21.09 us follow. While VREF is that low, the comparator on the capacitor in reset sits at its offset, and the latch toggles once before it settles. OUT stays low for the whole 200 us before VREF arrives, and the typ and slow_cold runs show no runt. The runt falls inside the start-up time that the row startup_late_reference measures (42.1 us). A PMIC that counts from the end of start-up never sees it. Not changed.
 - **Mismatch at 125 C reached 1.95 C at 3 sigma** (bench mismatch, 50 samples at typ), against 1.5 C, while -30 C gave 1.16 C. The copy was the largest term (contribution table in the converter section). It now gives -1.41 to 1.20 C at 125 C and -0.71 to 0.83 C at -30 C on the extracted core (mean and 3 sigma, bench mismatch in CI).
+
+System model
+------------
+
+The model (model/system.py) gives OUT against temperature as
+
+.. code-block:: text
+
+   VP(T)   = N eta(T) (k/q) T ln K s(T)
+   ICHG(T) = copy(T) (VP(T) + offset(T)) / R(T)
+   f(T)    = ICHG / (2 (C(T) swing(T) + ICHG delay(T)))
+
+with N = 4 and the drawn K = 8. The model bench (model/bench.py, bench model) runs the blocks at the corner through the header and cells that signoff hands it, at -30, 0, 27, 55, 85 and 125 C: the extracted core with its ramp node held at 0.3 V (ICHG, VP, PED and the bias unit), the pair device at the cell's branch current (eta), the converter's R and pedestal resistor at their working voltages, and the oscillator and buffer fed with that ICHG and bias unit (ramp capacitance, swing from the start of a half period to the trip, comparator and latch delay). The pedestal current gives the current in R, so the copy ratio and the OTA's offset need no inner net of the extracted converter. Each figure is interpolated between the six temperatures by a natural cubic spline. The bench then runs the whole circuit at the row's temperature and prints the difference (error_pct), the error after the fixed correction and trim in 5 C steps (record_error_c), the mismatch estimate and the resolution.
+
+- **The analytic stack misses the cell's own shape over temperature.** With VP = N eta(T) (k/q) T ln K alone, the model agreed with the stack within 0.01% at 27 C but gave 0.53% less ICHG at -30 C and 0.85% more at 125 C than the extracted core at typ. In the cell the unit device's drain sits on MID instead of its gate, and at 125 C the pair devices leak to their wells, neither of which the lone pair device sees. The model now takes the shape s(T) of the core's stack voltage against the analytic one, normalised to 1 at 27 C, and keeps eta and K for the size. The model then agrees with the tempco frequencies of the transistor run within 0.03% at -30, 27, 85 and 125 C at typ. Because the size still comes from the pair device and the drawn K, a cell with the wrong K still disagrees with the model at 27 C, which is what the planted fault k_finger_left_out relies on (6.5% at typ).
+- **Quadratic fits of the block figures left 0.1 to 0.2%.** Second-order polynomials through the six temperatures missed eta by up to 0.2% and the OTA offset by 15% of its largest value (-0.66 mV at 125 C). Splines hold every simulated value.
+- **The eta bench could not run.** ``signoff sim`` refuses a deck that never uses the corner's supply, and that bench has none. The model's pair deck (model/decks/eta.sp) replaced it, at the cell's own branch current at each temperature instead of a fixed 200 nA. The bench and its entry are removed.
+- **The sensitivity deck named the cell's K devices.** Under the planted fault with seven K devices, the probe of the eighth would stop the model bench, and a crash is no catch. The model now rewrites the deck's lists of the cell's pair and mirror devices from the cell's netlist before each run.
+- **Fixed correction from the model.** The correction is now a least-squares cubic fitted to the model's frequencies in 5 C steps at typ (``make correction``), instead of an exact fit through the four transistor points. It leaves 0.13 C at most on the model's typ record. On the transistors its worst error moves from 0 to -0.18 C at typ, from -0.38 to -0.55 C at slow_cold and from -1.52 to -1.69 C at fast_hot (bench tempco). The core's current correction for the mismatch rows still comes from the mismatch bench at typ, because the rows judge the core's own ICHG.
+- **Noise.** The noise deck (model/decks/noise.sp) runs .noise on the extracted core with ICHG into a 0 V source read by a 1 MV/A CCVS, from the transient's PB and NB as a nodeset. Two ngspice traps were met. ``tf`` crashes ngspice 45 when the deck holds a .nodeset, so the output resistance is read from the noise run itself (input noise over output noise with the held node's source as input). ngspice floors the noise gain at 1e-10, so a 1 V/A sense would read 10 GOhm instead of 134 GOhm at typ. The kit's rppd resistors make noise in that run: R gives 4kT/R within 2% at 1 kHz and 6% of the current noise there, and the copy mirror's flicker noise dominates below the 250 Hz corner. Averaged over the 1 ms count, and with the 10 MHz clock's quantisation at both ends of the counted periods, the resolution is 0.021 C rms at typ. Noise below 100 Hz, ten gates, is counted as drift and left out of that figure. From 0.1 Hz it would read 0.033 C.
+- **Analytic slope against the stack.** At typ, eta at 27 C is 1.2855 and N eta (k/q) ln K gives 921 uV/K, while the extracted stack rises by 961 uV/K at 27 C, 4.3% more. eta itself rises from 1.271 at -30 C to 1.332 at 125 C, which alone adds T (deta/dT) / eta, 6.8% at 27 C, and the cell's own shape s(T) takes back 2.5%.
 
 Crossings
 ---------

@@ -29,7 +29,7 @@ The last column names the bench, row or test of this project that now covers the
      - With eta 1.21 to 1.25 on long devices, K = 8 gives 260 mV and typical lands near 27 kHz.
      - serious
      - K chosen from a slope-factor bench of the cell's own pair device, R set from the simulated stack voltage.
-     - Bench eta; rows stack_voltage and frequency_typ.
+     - The pair deck of the model bench, which prints eta at 27 C at every corner; rows stack_voltage and frequency_typ.
    * - R4
      - The bottom cell's sinking device has only 57 mV across it at slow_cold.
      - serious
@@ -83,8 +83,8 @@ The last column names the bench, row or test of this project that now covers the
    * - F2
      - The fixed correction fitted at typ left -1.18 C at 85 C.
      - serious
-     - After F1, the curve above PTAT at both ends and below it at 85 C needs a third coefficient. The correction is now cubic in f/f(27 C), refitted at typ by ``make correction``, and it is exact at the four check temperatures at typ.
-     - Row temp_error at slow_cold and fast_hot; pytest cases of the fit (tests/test_trim.py). The error between the check temperatures is not measured on transistors.
+     - After F1, the curve above PTAT at both ends and below it at 85 C needs a third coefficient. The correction is now cubic in f/f(27 C), refitted at typ by ``make correction``. It was first fitted exactly through the four check temperatures of the transistor run, and is now a least-squares fit to the model's frequencies in 5 C steps at typ, which the model matches within 0.03% at those four temperatures.
+     - Row temp_error at every corner; pytest cases of the fit (tests/test_trim.py). Between the check temperatures the model bench gives the error in 5 C steps at every corner (figure record_error_c), and the correction is now fitted to that record at typ.
    * - F3
      - The ramp slows by 0.57% between 0.1 and 0.5 V at fast_hot, which enters the hot-end slope.
      - moderate

@@ -29,19 +29,21 @@ Four stacked subthreshold PTAT cells give about 0.28 V at 27 C. Each cell is a 1
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/fratick.toml). The core (bias, PTAT stack and converter) is simulated from its extracted layout wherever a bench holds it whole. The comparators, oscillator and buffer are not drawn yet, so the whole-circuit rows run the extracted core with those blocks from their schematics. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ.
+The figures below come from one `signoff run signoff/fratick.toml` of this revision, the same run as the datasheet's (doc/datasheet.md), and `signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core. The core (bias, PTAT stack and converter) is simulated from its extracted layout wherever a bench holds it whole. The comparators, oscillator and buffer are not drawn, so the whole-circuit rows run the extracted core with those blocks from their schematics. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the blocks at each corner.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Supply power (uW) | at most 5 | 4.44 | | | extracted core, schematic oscillator | met |
 | Frequency at 27 C (kHz) | 28.5 to 31.5 | 29.85 | | | extracted core, schematic oscillator | met |
 | Frequency at each corner (kHz) | 15 to 60 | 29.85 | 20.04 | 48.97 | extracted core, schematic oscillator | met |
-| Temperature error after correction and trim (C) | within 2.0 | 0.00 | -0.38 | -1.52 | extracted core, schematic oscillator | met |
+| Temperature error after correction and trim (C) | within 2.0 | -0.17 | -0.55 | -1.69 | extracted core, schematic oscillator | met |
 | Error shift over supply at 27 C (C) | at most 1.0 | -0.30 | -0.32 | -0.29 | extracted core, schematic oscillator | met |
 | Mismatch at -30 C, 3 sigma (C) | within 1.5 | -0.71 to 0.83 | | | extracted core | met |
 | Mismatch at 125 C, 3 sigma (C) | within 1.5 | -1.41 to 1.20 | | | extracted core | met |
 | Start-up from the supply ramp (us) | at most 500 | 63.1 | 87.5 | 41.2 | extracted core, schematic oscillator | met |
 | Start-up with VREF 200 us late (us) | at most 500 | 66.3 | 100.9 | 32.9 | extracted core, schematic oscillator | met |
+| Model against transistors at 27 C (%) | within 2 | 0.002 | -0.150 | 0.111 | model against extracted core, schematic oscillator | met |
+| Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | 0.021 | 0.018 | 0.024 | model, noise estimated from .noise | met |
 | Stack voltage at 27 C (mV) | 250 to 310 | 276.6 | | | schematic stack and converter | met |
 | Stack saturation margin (mV) | at least 0 | | 19.8 | | schematic stack and converter | met |
 | Stack margin at -30 and 125 C, project row (mV) | at least 0 | 16.0, -1.3 | 19.8, 22.7 | 12.6, -33.6 | schematic stack and converter | unmet at 125 C, pending |
@@ -50,10 +52,8 @@ The figures below come from one `.ci/run` on a clean clone with an empty HOME (S
 | OTA loop phase margin (deg) | at least 60 | 70.1 | 72.7 | 67.3 | schematic converter | met |
 | Bias start-up (us) | at most 100 | 28.9 | 35.8 | 22.1 | extracted core, schematic comparators | met |
 | Core ICHG at 27 C, project row (nA) | 100.8 to 403.2 | 202.3 | 183.5 | 225.2 | extracted core (signoff/core.toml) | met |
-| Model against transistors (%) | within 2 | | | | | no model yet, pending |
-| Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | | | | | no model yet |
 
-The temperature error is zero at typ by construction, because the fixed correction is fitted to the typical run at the four check temperatures (-30, 27, 85 and 125 C). Rows not yet met, and every part of the specification not built yet, are listed in signoff/pending with their reasons. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review.
+The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.13, -0.43 and -1.61 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The row not yet met, and the part of the specification not built yet, are listed in signoff/pending with their reasons. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Three planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model) and an open drain in the core's layout (LVS of signoff/core.toml).
 
 ## Layout
 
@@ -72,20 +72,23 @@ The project needs ngspice (45 or later), KLayout, Magic and Netgen, the IHP SG13
 | `make layout` | draws the core into build/layout/core.gds |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core's GDS, and fails on a violation |
 | `make layout-png` | redraws doc/core_layout.png from the GDS |
-| `make correction` | refits the fixed curvature correction at typical and writes model/correction.json |
+| `make correction` | runs the model bench at typical, refits the fixed curvature correction to its record and writes model/correction.json |
+| `make plots` | redraws the datasheet's plots in doc/plots/ from the last `signoff run` of signoff/fratick.toml |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml, outside CI) |
 
-The make targets build the Python environment in build/venv first. CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
+The macro holds no logic, so the project has no RTL, no Icarus testbench and no OpenROAD flow. The PMIC's count of OUT is modelled in Python (model/noise.py).
+
+The make targets build the Python environment in build/venv first (numpy, scipy, matplotlib, pytest and the klayout module, from requirements.txt). CI runs `.ci/run`, which installs what it uses, runs `make test` and prints signoff/pending.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a block: bias, ptat_cell, ptat_stack, vtoi, core, comparator, oscillator, buffer, fratick |
-| benches/ | ngspice decks, one a bench of signoff/fratick.toml |
+| benches/ | ngspice decks, one a bench of signoff/fratick.toml (the model bench's own decks are in model/decks/) |
 | layout/ | the core's drawing script, its picture script and the rule measurement |
-| model/ | period, frequency and trim-error code used by the benches, and the fixed correction |
+| model/ | the system model, its bench and block decks, the noise and mismatch estimates, the period and trim-error code used by the benches, the fixed correction and the plot script |
 | tests/ | pytest cases with known answers, and the planted faults |
 | signoff/ | sign-off configurations (whole macro, drawn core), the locked limits and the pending list |
 | crossings/ | the crossing corners, kept out of CI, and their summary script |
-| doc/ | design notes, design review and the core's layout picture |
+| doc/ | datasheet, design notes, design review, the core's layout picture and the datasheet's plots |

@@ -1,0 +1,137 @@
+# Fratick datasheet
+
+Fratick is a temperature-to-frequency sensor macro for the thermal-monitor channel of power-management chips on IHP SG13G2. OUT is a square wave whose frequency is proportional to absolute temperature, 29.85 kHz at 27 C and about 100 Hz/K at typical, and the macro draws 4.44 uW at 1.2 V. The PMIC times OUT against its 10 MHz clock over about 1 ms, applies one fixed curvature correction and trims the gain at 27 C.
+
+Four stacked subthreshold PTAT cells (K = 8) give VP = N eta (k/q) T ln K, about 277 mV at 27 C. An OTA forces VP across an rppd resistor, and a cascoded PMOS copy of that current (ICHG, 202 nA at 27 C) charges one of two 5.6 pF MIM capacitors in turn. A comparator on each capacitor trips at VREF and flips a latch, which resets that capacitor and steers ICHG to the other. Only sg13_lv MOS devices, rppd resistors and cap_cmim capacitors are used.
+
+## Ports
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | only supply |
+| VSS | ground | 0 V | substrate ties |
+| VREF | input | 0.6 V | PMIC reference, gate load only |
+| OUT | output | 0 to VDD | square wave, duty about 50%, load up to 1 pF |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -30 | 27 | 125 | C |
+| VREF | | 0.6 | | V |
+| OUT load | | | 1 | pF |
+| PMIC count of OUT | | 1 ms at 10 MHz | | |
+
+The rows are judged at three corners: typ (tt, 1.2 V, 27 C, typical passives), slow_cold (ss, 1.08 V, -30 C, worst-case passives) and fast_hot (ff, 1.32 V, 125 C, best-case passives). A row that names a temperature is run at that temperature at each corner's process and supply.
+
+## Reading the temperature
+
+The PMIC divides each count by the one at 27 C of the same part, x = f(T) / f(27 C), and reads
+
+    T = 300.15 K x (1 + c1 (x - 1) + c2 (x - 1)^2 + c3 (x - 1)^3)
+
+with c1 = 0.021476, c2 = -0.029564 and c3 = -0.255247 (model/correction.json). The coefficients are a least-squares fit to the model's frequencies in 5 C steps from -30 to 125 C at typical, made by `make correction`.
+
+## Results
+
+All figures come from one `signoff run signoff/fratick.toml` of this revision (build/signoff/fratick/spec/values.csv). Transistor figures run the core (bias, PTAT stack and converter) from its extracted layout wherever a bench holds it whole, and the comparators, oscillator and buffer from their schematics. Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
+
+| Figure | Limit | typ | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Supply power (uW) | at most 5 | 4.44 | | | transistors |
+| Frequency at 27 C (kHz) | 28.5 to 31.5 | 29.85 | | | transistors |
+| Frequency at the corner (kHz) | 15 to 60 | 29.85 | 20.04 | 48.97 | transistors |
+| Error after correction and trim, -30, 27, 85, 125 C (C) | within 2.0 | -0.17 | -0.55 | -1.69 | transistors |
+| Error after correction and trim, -30 to 125 C in 5 C steps (C) | | -0.13 | -0.43 | -1.61 | model |
+| Reading shift over 1.08 to 1.32 V at 27 C (C) | at most 1.0 | -0.30 | -0.32 | -0.29 | transistors |
+| Mismatch at -30 C, mean and 3 sigma of 50 samples (C) | within 1.5 | -0.71 to 0.83 | | | transistors, extracted core |
+| Mismatch at 125 C, mean and 3 sigma of 50 samples (C) | within 1.5 | -1.41 to 1.20 | | | transistors, extracted core |
+| Mismatch at -30 C, 3 sigma (C) | | 0.66 | 0.69 | 0.64 | model |
+| Mismatch at 125 C, 3 sigma (C) | | 1.22 | 1.26 | 1.19 | model |
+| Start-up from a 10 us supply ramp (us) | at most 500 | 63.1 | 87.5 | 41.2 | transistors |
+| Start-up with VREF 200 us after VDD (us) | at most 500 | 66.3 | 100.9 | 32.9 | transistors |
+| Model against transistors at 27 C (%) | within 2 | 0.002 | -0.150 | 0.111 | model and transistors |
+| Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | 0.021 | 0.018 | 0.024 | model, noise from .noise |
+| Stack voltage at 27 C (mV) | 250 to 310 | 276.6 | | | transistors, schematic stack |
+| Stack saturation margin at -30 C (mV) | at least 0 | | 19.8 | | transistors, schematic stack |
+| Stack margin at -30 and 125 C, project row (mV) | at least 0 | 16.0, -1.3 | 19.8, 22.7 | 12.6, -33.6 | transistors, schematic stack |
+| Dead time (% of period) | at most 0.5 | 0.276 | 0.249 | 0.291 | transistors |
+| Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0100 | 0.0056 | 0.0295 | transistors |
+| OTA loop phase margin (deg) | at least 60 | 70.1 | 72.7 | 67.3 | transistors, schematic converter |
+| Bias start-up (us) | at most 100 | 28.9 | 35.8 | 22.1 | transistors |
+
+The resolution is given at each corner's own temperature (27, -30 and 125 C). The stack margin at 125 C is not met at typ and fast_hot (Limitations).
+
+## Curves
+
+![OUT frequency against temperature](plots/frequency.png)
+
+OUT frequency against temperature at the three corners. The points are the whole circuit on transistors (bench tempco), the lines the model.
+
+![Error after correction and trim](plots/error.png)
+
+Error after the fixed correction and the trim at 27 C. The model's lines show the error between the four temperatures that the transistor runs check.
+
+![Reading shift over the supply](plots/supply.png)
+
+Reading shift at 27 C against VDD (bench supply), referred to 1.2 V.
+
+![Mismatch spread](plots/mismatch.png)
+
+Error after trim of the 50 fixed-seed samples of the extracted core at typ (bench mismatch), with the model's 3-sigma estimate about the samples' mean.
+
+![Start-up](plots/startup.png)
+
+VDD and OUT after a 10 us supply ramp (bench startup). The dashed line marks the edge from which every period lies within 1% of the settled one.
+
+![Analytic against simulated stack slope](plots/slope.png)
+
+Stack voltage of the extracted core against the analytic N eta (k/q) T ln K at typ.
+
+## Model
+
+The model gives OUT against temperature from block figures:
+
+    VP(T)   = N eta(T) (k/q) T ln K s(T)
+    ICHG(T) = copy(T) (VP(T) + offset(T)) / R(T)
+    f(T)    = ICHG / (2 (C(T) swing(T) + ICHG delay(T)))
+
+eta comes from the cell's pair device alone at the cell's branch current, and K is the drawn ratio, so the model's size at 27 C owes nothing to the stack's own simulation. The stack's shape s(T), its simulated voltage over the analytic one normalised to 1 at 27 C, copy, offset and R come from the extracted core and the converter's resistors. C, swing (from the start of a half period to the trip) and delay (comparator and latch) come from the oscillator and buffer driven with the core's ICHG. Every figure is simulated at -30, 0, 27, 55, 85 and 125 C at the corner and interpolated by a natural cubic spline. The model agrees with the whole circuit within 0.15% at 27 C at every corner and, after the trim, follows its curvature within 0.04% at the four transistor temperatures.
+
+### Analytic slope against the stack
+
+At typ the pair bench gives eta = 1.2855 at 27 C, and N eta (k/q) ln K = 921 uV/K. The extracted stack rises by 961 uV/K at 27 C, 4.3% more (slow_cold 4.3%, fast_hot 4.3%). The difference is eta's own rise with temperature, from 1.271 at -30 C to 1.332 at 125 C, which adds T (deta/dT) / eta = 6.8% to the slope at 27 C. The cell's shape against the lone pair device, whose unit side works with its drain on MID and whose devices leak to their wells at 125 C, takes back 2.5%.
+
+### Mismatch
+
+The model's estimate takes each matched pair's threshold and current-factor sigmas from the kit's mismatch coefficients and the drawn sizes, and their effect on ICHG from the devices' gm/Id at -30, 27 and 125 C. Constant offsets in the stack and the OTA read against VP(T), and the copy's threshold mismatch follows its gm/Id. Current-factor terms stay constant over temperature and trim out. 1-sigma error after trim at typ:
+
+| Term | -30 C (C) | 125 C (C) |
+|---|---|---|
+| cell pair threshold, four cells | 0.083 | 0.149 |
+| cell NMOS mirror threshold, four cells | 0.135 | 0.250 |
+| OTA pair threshold | 0.052 | 0.094 |
+| OTA NMOS mirror threshold | 0.093 | 0.180 |
+| copy threshold | 0.110 | 0.199 |
+| current factors, all pairs | under 0.003 | under 0.003 |
+| 3 sigma, root sum of squares | 0.66 | 1.22 |
+| 3 sigma of 50 samples, transistors | 0.77 | 1.30 |
+
+The estimate lies 14% and 7% under the samples' spread, within the uncertainty of a 3-sigma figure from 50 samples.
+
+### Noise and resolution
+
+The resolution is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A .noise run of the extracted core at the corner's temperature gives the current noise of ICHG into a node held at mid-ramp. The count's error is that current averaged over the 1 ms gate (noise below 100 Hz counts as drift), together with the 10 MHz clock's quantisation at both ends of the counted periods. At typ the current gives 0.016 C rms and the clock 0.013 C, 0.021 C in all. The copy mirror makes most of the noise, and its flicker noise sets the level below about 250 Hz. The rppd resistors make noise in that run: R gives 4kT/R within 2% at 1 kHz, 6% of the current noise there. The comparators' noise moves single edges and does not accumulate over the count.
+
+## Layout
+
+The core (bias with its start-up, PTAT stack and converter) is drawn by layout/core.py from the kit's device cells, 210.7 um by 335.7 um, and passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The comparators, oscillator and buffer are not drawn and run from their schematics.
+
+![Core layout](core_layout.png)
+
+## Limitations
+
+- The top cell's diode-connected mirror section leaves saturation at 125 C by 1.3 mV at typ and 33.6 mV at fast_hot (project row stack_margin_ends). The temperature error at 125 C includes its effect.
+- The thermal-shutdown comparator with hysteresis is not part of this macro yet.
+- Noise and resolution are estimates from .noise of the core, as above.
