@@ -162,4 +162,4 @@ The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py 
 CI run time
 -----------
 
-A whole ``.ci/run`` on a clean clone with an empty HOME took 1170 s on 8 cores. Drawing the core, the rule measurement and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) take under a minute of it, and the specification rows of signoff/fratick.toml 1101 s. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, four temperatures of 700 us each, which became about twice as long (up to 16 minutes with the machine loaded) once the core ran from its extraction and the stack from 1.6 uA. The CI run time was 549 s before.
+A whole ``.ci/run`` on a clean clone with an empty HOME took 1453 s on 8 cores. Drawing the core, the rule measurement and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) take under a minute of it, the specification rows of signoff/fratick.toml 1087 s and its two circuit faults 324 s. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, four temperatures of 700 us each (up to 16 minutes with the machine loaded), and the model bench, about 6 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. Of a model run, the whole circuit at one temperature takes about 3 minutes and the six oscillator runs 2 minutes. The CI run time was 1170 s before the model and 549 s before the core ran from its extraction.
