@@ -10,12 +10,11 @@ import sys
 import numpy as np
 
 from model import mismatch, noise, system, trim
-from model.blocks import Corner, SimulationError, converter_resistors, half_periods, require
+from model.blocks import HELD_RAMP, Corner, SimulationError, converter_resistors, half_periods, require
 from model.measure import Run
 from model.waveform import WaveformError
 
 BLOCK_CELSIUS = (-30.0, 0.0, 27.0, 55.0, 85.0, 125.0)
-HELD_RAMP = 0.3        # V, the capacitor held mid-ramp while the core is simulated
 RAMP_CAPACITANCE = 5.6e-12
 HALF_PERIODS_RUN = 8   # the oscillator deck runs this many estimated half periods after its start
 GATE = 1e-3            # s, the PMIC's count of OUT

@@ -12,6 +12,7 @@ from model.waveform import WaveformError, crossings, read_table
 DECKS = Path(__file__).with_name("decks")
 CONVERTER = Path(__file__).resolve().parents[1] / "netlist" / "vtoi.spice"
 FIGURE = re.compile(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+HELD_RAMP = 0.3    # V, the capacitor node held mid-ramp wherever the core runs without the oscillator
 
 
 class SimulationError(Exception):

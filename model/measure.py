@@ -119,13 +119,17 @@ def tempco(folder):
     (folder / "frequencies.json").write_text(json.dumps({str(k): v for k, v in frequency.items()}))
 
 
-def supply(folder):
+def supply_shifts(folder):
+    """Reading at 27 C at each supply, less 27 C, trimmed at 1.2 V: {volts: C}."""
     correction = trim.load_correction("frequency")
     frequency = {volts: Run(folder / name).frequency for volts, name in SUPPLY_FILES.items()}
     reference = frequency[1.20]
-    shift = [float(trim.temperature(value / reference, correction) - trim.TRIM_CELSIUS)
-             for value in frequency.values()]
-    figure("shift_c", trim.worst(shift))
+    return {volts: float(trim.temperature(value / reference, correction) - trim.TRIM_CELSIUS)
+            for volts, value in frequency.items()}
+
+
+def supply(folder):
+    figure("shift_c", trim.worst(supply_shifts(folder).values()))
 
 
 def startup(folder):

@@ -5,14 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from model.blocks import SimulationError, require, spice_number
+from model.blocks import HELD_RAMP, SimulationError, require, spice_number
 from model.trim import TRIM_CELSIUS, ZERO_CELSIUS
 
 NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
 DECKS = Path(__file__).with_name("decks")
 ESTIMATE_CELSIUS = (-30.0, TRIM_CELSIUS, 125.0)
 END_CELSIUS = (-30.0, 125.0)
-HELD_RAMP = 0.3                      # V, the capacitor node, as in the model bench
 KINDS = ("nmos", "pmos")
 COEFFICIENTS = ("delvto", "factuo", "dw", "dl")
 SQUARE_MICRON = 1e-12

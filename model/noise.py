@@ -8,7 +8,7 @@ from scipy.constants import Boltzmann
 from scipy.integrate import simpson
 
 from model.blocks import SimulationError, require
-from model.system import ZERO_CELSIUS
+from model.trim import ZERO_CELSIUS
 from model.waveform import WaveformError, read_table
 
 TRANSRESISTANCE = 1e6    # V/A, the noise deck's ICHG sense

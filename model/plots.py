@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model import system, trim  # noqa: E402
-from model.measure import MISMATCH_NAMES, SUPPLY_FILES, Run, settled_edges  # noqa: E402
+from model.measure import settled_edges, supply_shifts  # noqa: E402
 from model.waveform import WaveformError, read_table, startup_time  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
@@ -102,14 +102,10 @@ def error(run):
 
 
 def supply(run):
-    correction = trim.load_correction("frequency")
     fig, axes = figure()
     for corner in CORNERS:
-        folder = run.folder("supply", corner, 27.0)
-        frequency = {volts: Run(folder / name).frequency for volts, name in SUPPLY_FILES.items()}
-        shift = [float(trim.temperature(value / frequency[1.20], correction) - trim.TRIM_CELSIUS)
-                 for value in frequency.values()]
-        axes.plot(list(frequency), shift, "o-", color=COLOURS[corner], label=corner)
+        shift = supply_shifts(run.folder("supply", corner, 27.0))
+        axes.plot(list(shift), list(shift.values()), "o-", color=COLOURS[corner], label=corner)
     limit_lines(axes.axhline, 1.0)
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("Reading shift at 27 C (C)")

@@ -16,9 +16,9 @@ from dataclasses import dataclass, fields
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from model.trim import TRIM_CELSIUS, ZERO_CELSIUS
+
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5   # V/K
-ZERO_CELSIUS = 273.15
-TRIM_CELSIUS = 27.0
 CELLS = 4                                # N
 RATIO = 8                                # K, the cell's width ratio
 RANGE_CELSIUS = np.union1d(np.arange(-30.0, 125.0 + 1e-9, 5.0), [TRIM_CELSIUS])
