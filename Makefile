@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: sim test pytest rules signoff venv correction plots clean
 
-sim: $(PYTHON)
+sim: $(PYTHON) build/layout/core.gds
 	signoff sim $(CONFIG) osc --corner typ
 
 test: pytest rules signoff
@@ -70,11 +70,11 @@ BLOCK_BENCHES := stack stack_slope bias_start bias_leak core loop osc_block leak
 .PHONY: crossings
 
 # One signoff run a crossing, so that each row is judged at each crossing on its own line
-crossings:
+crossings: $(PYTHON) build/layout/core.gds
 	mkdir -p $(CROSSINGS_OUT)
 	for crossing in $(CROSSINGS); do \
 	  echo "running $$crossing"; \
 	  signoff sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $$crossing -j 3 --out $(CROSSINGS_OUT)/$$crossing > $(CROSSINGS_OUT)/$$crossing.log 2>&1; \
 	  echo $$? > $(CROSSINGS_OUT)/$$crossing.status; \
 	done
-	python3 crossings/summary.py --config $(CROSSINGS_CONFIG) --out $(CROSSINGS_OUT) --corners "$(CROSSINGS)" $(BLOCK_BENCHES)
+	$(PYTHON) crossings/summary.py --config $(CROSSINGS_CONFIG) --out $(CROSSINGS_OUT) --corners "$(CROSSINGS)" $(BLOCK_BENCHES)
