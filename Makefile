@@ -51,8 +51,10 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/layout/core.gds
 
+# The kit's PCell library writes a fixed file name into the temporary folder, so
+# two builds at once (the planted faults) each get a folder of their own.
 build/layout/core.gds: layout/core.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 layout-png: doc/core_layout.png
 
