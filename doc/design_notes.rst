@@ -14,14 +14,50 @@ Bias and PTAT stack
 - **The stack's hot-end slope moved with process.** At 125 C each pair device leaks from drain to well about 0.1 pA per mV of reverse bias and per um of gate width, whatever its drain area, and a thousand times less at 27 C. With 100 nA a cell, the K devices leaked about 6 nA into OUT, and the unit device leaked into MID at a different reverse bias, so the 1:K ratio moved at 125 C. At fast_hot the K side's Vsg also fell under 4 kT/q. VP(125 C)/VP(27 C) departed from the exact PTAT ratio by +3.67% at typ, +5.77% at slow_cold and -0.47% at fast_hot, while the -30 C end agreed within 0.1% (bench stack at -30, 27 and 125 C with PED held at 0.1 V). We tried:
 
   - eight off dummies of the unit's width on MID. VP at 125 C fell 4 to 18% short, because the dummies see another reverse bias than the K devices.
-  - a narrower pair, 24 um at 300 nA (+3.21, +2.97 and +1.33% at typ, slow_cold and fast_hot). The kit's PMOS threshold falls with finger width, so the K side sinks further toward triode at fast 125 C.
+  - a narrower pair, 24 um at 300 nA (+3.21, +2.97 and +1.33% at typ, slow_cold and fast_hot). The model's PMOS threshold falls with finger width, so the K side sinks further toward triode at fast 125 C. Past 10 um that trend is the model's extrapolation (below).
   - other cell mirrors (8 or 12 um sections, 5 um sections, one 40 um device). The spread grew to 0.2 to 2.5% with wider or shorter sections, from the mirror's output conductance, since MID and OUT sit at different drain voltages.
   - more tail current, which we kept. With 6, 7 and 8 bias units a cell the spread fell to 0.93, 0.44 and 0.14% (PED held at 0.1 V). Each cell now takes 8 units (400 nA), so the leakage is under 1% of a branch and the K side has about nVT ln 4 more Vsg.
 
   K fell from 9 to 8, so that the unit device sits at the centre of a row of nine (B B B B A B B B B), and R fell to 1.38 MOhm to keep 30.0 kHz at typ. With the converter's own pedestal, which rises from 0.10 V at -30 C to 0.17 V at 125 C, the stack departs from PTAT by +2.78% at typ, +3.05% at slow_cold and +2.37% at fast_hot (bench stack_slope). That spread of 0.68% is above the 0.4% we aimed for, because the mirror drains of the upper cells sit higher when the pedestal rises. The temperature error it leaves is within the limit at every corner (whole circuit section).
+- **The hot-end spread is the K side's own drain term and its leakage.** A lone unit device and one K device (gate and drain at 0 V, well on the source, 200 nA at 27 C rising with T, the K device at one eighth) give the VP(125 C)/VP(27 C) departures from PTAT below, in %, at tt, ss, ff, sf and fs. Diode connected, as the K devices work in the cell, each device's Vds is its own Vsg, and at fast 125 C the K device's Vsg is only 145 mV at 36 um, so its current falls by exp(-Vds/VT). With both drains held 0.1 V below the gates, so that each Vds is its Vsg plus 0.1 V, that term goes, and with seven drain edges' worth of leaking diffusion added on the unit device's drain the leakage balances too.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Pair device
+       - Diode connected
+       - Drains held low
+       - Drains held low, leakage balanced
+     * - 18 um by 4 um
+       - +2.63 +2.85 +1.38 +2.28 +2.77
+       - +3.05 +3.11 +3.01 +3.04 +3.08
+       - +2.07 +2.07 +2.09 +2.08 +2.07
+     * - 36 um by 4 um (as built)
+       - +3.54 +3.67 +3.21 +3.44 +3.61
+       - +4.07 +4.13 +4.02 +4.05 +4.10
+       - +1.93 +1.91 +1.98 +1.95 +1.92
+     * - 48 um by 4 um
+       - +4.16 +4.30 +3.94 +4.08 +4.24
+       - +4.85 +4.92 +4.76 +4.81 +4.89
+       - +1.82 +1.79 +1.87 +1.84 +1.80
+     * - 72 um by 8 um
+       - +5.01 +5.24 +4.73 +4.88 +5.13
+       - +6.02 +6.17 +5.85 +5.94 +6.10
+       - +1.07 +1.07 +1.09 +1.08 +1.07
+
+  The drain term is most of the spread of the narrower devices and leakage most of the mean. Wider fingers seemed to help, because the model's K-side Vsg at fast 125 C rises with finger width (110, 145, 169 and 189 mV at 24, 36, 48 and 72 um), but see the next entry.
+- **The pair devices lie outside the model card's range.** The kit's lv MOS model card is valid for fingers 0.15 to 10 um wide and 0.13 to 10 um long. Past 10 um its PMOS threshold keeps rising with width (0.237, 0.318 and 0.359 V at 10, 36 and 48 um, ff, 125 C, from the review of the proposed cell), and the 36 um single fingers of the cell as built lean on that for their K-side Vsg at fast 125 C. The same cell drawn as four 9 um fingers gives VP(125 C)/VP(27 C) +1.89, +2.58 and -0.86% at typ, slow_cold and fast_hot, its K devices drop to 82 mV of Vsg and 55 mV under saturation there, and the stack alone reads about -10 C at fast_hot after a cubic correction fitted at typ. So the figures of every revision so far rest on the model's extrapolation at fast 125 C. This stands open as model_range in signoff/pending. We tried:
+
+  - leakage balance on the wide cell: 48 um pair devices and four devices of the same size with source, drain and gate on MID, which add eight leaking drain edges there. The stack's spread at 125 C fell to 0.04% (bench stack_slope, +0.31, +0.29 and +0.27% at typ, slow_cold and fast_hot), but it leans further on the width extrapolation, and the MID devices see TAIL - MID, up to 0.5 V in the top cell against 0.2 V on the K side, so they overcompensate at 125 C and bend the curve there (0.47 C left by the cubic correction at typ). Dropped after review (C1, C2).
+  - cells within range at a higher current density. Smaller pair devices put the K side's Vsg back near 200 mV at fast 125 C, but run the unit devices in moderate inversion. Two 4 um by 10 um unit devices against ten K devices (K = 5) give 283 mV at 27 C, +1.27, +1.51 and +1.16% at typ, slow_cold and fast_hot, every -30 C margin above 20 mV, and at most 0.71 C of temperature error in the tempco bench on the schematic with a cubic through the typ points. But in moderate inversion VP follows the bias current (0.23% for each 1%, from the review of that cell), so the beta multiplier's own offsets reach it: 50 samples of the extracted core gave 1.16 C of sigma at 125 C, 3.5 C at 3 sigma against the 1.5 C limit. Four times the area in the beta multiplier's NMOS pair brought it to 0.84 C (20 samples). Not kept.
+  - cells within range nearer weak inversion. Two 10 um by 4 um unit devices against ten (K = 5) give about 219 mV at 27 C, under the 250 mV floor, -16 mV of margin at -30 C, +2.05, +2.06 and +1.74% at typ, slow_cold and fast_hot, and still 0.76 C of sigma at 125 C (20 samples). 6 um by 6 um gave 0.91 C. Not kept.
+
+  A cell whose K devices get more Vds than their own Vsg, for example through a level shift with a current of its own, is the way out that these runs point to. It was not built.
+- **The cell as built, at the locked corners and the crossings.** VP(125 C)/VP(27 C) departs from PTAT by +2.78, +3.05 and +2.37% at typ, slow_cold and fast_hot (bench stack_slope, 0.68% spread), and by +2.99, +2.38, +2.85 and +2.26% at the crossings of ss, -30 C and 1.32 V, ff, 125 C and 1.08 V, ss with best-case passives, and ff with worst-case passives (``make crossings``). The lowest is fast with the higher resistor corner, where the cells' current falls. The 0.2% spread we aimed for over the three corners is not reached with this cell.
+- **Cell loop with its well capacitance.** The wells of each pair sit on TAIL, and their capacitance to the substrate is in neither netlist. With 300 fF from each TAIL to VSS, the cell of 4 um by 10 um devices oscillated at -30 C (81 mV peak to peak at fast process and 1.32 V). The cell as built stays settled with 3 pF there, under 0.1 uV peak to peak at every corner at -30 and 125 C, because its K devices put several pF of gate on OUT.
 - **Supply power of 4.92 uW with the larger tails** (bench osc at typ), too close to the 5 uW limit. The comparator tails went from 18 to 14 bias units, which gives 4.44 uW, with dead time 0.278% at typ and 0.296% at fast_hot.
 - **Stack bench overstated the bottom cell's margin at -30 C.** It held PED at 0.1 V, but the converter's pedestal follows ICHG, 84 mV at slow_cold and 143 mV at fast_hot. The stack bench now runs the stack on the converter, and the pedestal resistor is 1.2 times larger (0.61 MOhm), so that PED is 0.10 V at slow_cold. The drain-end section of each mirror side is now 5 um long instead of 10 um, so the sections below it work in their linear region and leave the bottom cell's OUT side more room. The locked row stack_headroom (slow_cold, -30 C) reads 19.8 mV (bench stack, in CI).
-- **Saturation margin at 125 C is still short.** The project row stack_margin_ends asks for 4 kT/q (137 mV at 125 C) on every stack device at -30 and 125 C at every corner. At 125 C the top cell's diode section (x4.xmna1), whose Vds is its own Vgs, has -1.3 mV at typ and -33.6 mV at fast_hot (bench stack with ``--at temp=125``). Three attempts are recorded: a pedestal held at 0.2 V (-16, +14 and -45 mV at typ, slow_cold and fast_hot, with the slope spread at 0.74%), wider mirror sections (6 um, -29, -6 and -51 mV, spread 1.6%), and the kept pedestal and mirror above (-1.3, +22.7 and -33.6 mV). Every change that gives the diode more Vgs widens the hot-end spread, which weighs more on temp_error. The row stays in signoff/pending.
+- **Saturation margin at 125 C is still short.** The project row stack_margin_ends asks for 4 kT/q (137 mV at 125 C) on every stack device at -30 and 125 C at every corner. At 125 C the top cell's diode section (x4.xmna1), whose Vds is its own Vgs, has -1.3 mV at typ and -33.6 mV at fast_hot (bench stack with ``--at temp=125``). Three attempts are recorded in doc/attempts/ and named in the row's out_of_reach: a pedestal held at 0.2 V (-16, +14 and -45 mV at typ, slow_cold and fast_hot, with the slope spread at 0.74%), wider mirror sections (6 um, -29, -6 and -51 mV, spread 1.6%), and a sweep of the mirror's section lengths within the model's range, whose best is the kept mirror (-1.3, +22.7 and -33.6 mV). Every change that gives the diode more Vgs widens the hot-end spread, which weighs more on temp_error. The row stays in signoff/pending.
 - **The cell's loop.** The cell is a five-transistor amplifier: the unit device and the K devices form a pair on one tail, the NMOS mirror is its load, and OUT drives the K side's gate. The loop around OUT is negative, so OUT follows IN with an offset of eta VT ln K. The positive-feedback current mirror that the specification names (as in the five-transistor cell of Section 3 of "Design of a Low Power Temperature Sensor Based on Sub-Threshold Performance of Carbon Nanotube Transistors", Zanjani and others, 2022) forces the same equal branch currents and gives the same eta VT ln K, but needs a start-up of its own and a loop gain under one. In the follower form the mirror still forces the two branch currents equal, the K ratio still comes from the widths, and the tail comes from the bias. Every cell has one operating point and a single pole at OUT, so we kept it.
 - **Start-up node leaked 6.6 nA** through a thin-oxide MOS capacitor once it reached VDD. The start-up capacitor is a cap_cmim.
 - **Injector leaked 0.47 nA at fast_hot** at 0.5 um by 1 um. It is now 0.3 um by 2 um and leaks 0.18 nA (bench bias_leak, injector_na).
@@ -68,6 +104,7 @@ Voltage-to-current converter
        - 1.10
 
   The bias units of the tails barely matter, because a cell's voltage does not depend on its current in weak inversion. The 50 fixed-seed samples of the extracted core give a 3-sigma spread of 0.77 C at -30 C and 1.30 C at 125 C (bench mismatch at typ). The model bench now computes this table from the kit's coefficients and the devices' own operating points at every corner (system model section). Its current-factor and size terms stay under 0.003 C at 1 sigma, so the rest is the uncertainty of a 3-sigma figure from 50 samples, about 10%. The cell mirror and the OTA mirror are the next terms to grow if the 1.05 C we aim for is wanted. A longer OTA mirror brings back the pole-zero doublet of the phase margin entry below, and a larger cell mirror widens the stack's hot-end spread.
+- **Long converter devices lie outside the model card's range.** The OTA mirror (1 um by 50 um a side), the copy halves (4 um by 40 um) and the cascode bias diode (1 um by 100 um) are longer than the model card's 10 um. We made each a series chain of sections of the same width, at most 10 um long, with the same total length, drawn as one multi-gate device with its inner diffusions left unwired (DRC and LVS clean, 171 devices). On the schematic at typ, slow_cold and fast_hot ICHG moved by -0.03, +0.02 and -0.11%, the phase margin from 70.1, 72.7 and 67.3 to 70.7, 73.2 and 68.5 degrees, the supply shift by under 0.005 C and the frequency by under 0.11% (benches core, loop, supply and osc with a copy of signoff/fratick.toml without the core's layout). But every section takes a mismatch draw of its own, and a chain's drain-end section carries the largest share of its threshold mismatch (41% of a copy chain's), so the 50 locked samples of the extracted core gave -0.96 to 0.97 C at -30 C and -1.66 to 1.62 C at 125 C (mean and 3 sigma, bench mismatch), against -0.71 to 0.83 and -1.41 to 1.20 C with the long devices. mismatch_hot would have failed, so the long devices were put back, and they stand with the PTAT pair under model_range in signoff/pending. The model's own estimate moved only from 1.22 to 1.25 C at 125 C, so the locked draw also reads high.
 - **Copy cascode left saturation near VREF at fast 125 C and 1.08 V.** With the copy at 8 um by 40 um and its cascode bias at 1 um by 160 um, the copy took 0.51 V at fast_hot and the cascode had no room left once the ramp neared 0.6 V. The ramp slowed by 2.3% between 0.1 and 0.5 V (bench osc in crossings/crossings.toml at cross_fast_hot_low). The cascode bias diode is now 1 um by 100 um. The ramp then slows by 0.63% at that crossing against 0.56% at fast_hot, and OUT is 0.28% slower at 1.08 V than at 1.32 V at fast 125 C.
 - **The ramp slows near VREF at fast_hot.** The ramp's slope falls by 0.56% between 0.1 and 0.5 V at fast_hot, by 0.22% at typ and by 0.02% at slow_cold (bench osc, slopes read from the capacitor waveforms). It is not the current: the core's ICHG moves by only 0.06% between 0.1 and 0.5 V at 125 C at every corner (bench core with the capacitor node held at either voltage). It is the comparator input gate's capacitance, which grows as the ramp nears VREF and the input device leaves weak inversion, earlier where the threshold is low. The period depends only on the charge taken to reach VREF, and that charge is 0.22% above the linear ramp at fast_hot, 0.11% at typ and 0.04% at slow_cold. We estimate the part that process moves at one temperature at about 0.1% at 125 C, or 0.4 C of the error budget, from these three figures. The whole-circuit tempco runs include it, and we kept it.
 - **The converter's static error grows at 125 C.** V(TOP) falls short of VP by 0.03% at 27 C at every corner, and at 125 C by 0.18% at typ, 0.55% at slow_cold's process and supply and 0.15% at fast_hot (bench core on the schematic with ``--at temp=27,125``, V(TOP) against VP). The typical part is in the fixed correction. The 0.37% that slow process adds at 125 C is in the tempco runs, where it partly cancels the stack's own rise at slow_cold. The loop bench reads a loop gain of only 10.5 dB at 10 Hz at slow_cold with ``--at temp=125``, against 40 to 44 dB at typ and fast_hot, which does not agree with the static error above (a loop gain near 180). The cause of that reading is not found yet. The phase margin there is 101 degrees.
@@ -89,6 +126,7 @@ Whole circuit
 -------------
 
 - **Temperature error of 7.1 C at slow_cold and -13.4 C at fast_hot**, both at 125 C, against 1.2 C at typ (bench tempco, correction fitted at typ). The oscillator was not the cause. The core alone gave ICHG(125 C)/ICHG(27 C) of 1.368 at slow_cold, 1.343 at typ and 1.293 at fast_hot, while ICHG(-30 C)/ICHG(27 C) agreed within 0.1% (bench mismatch, sample 0, at each corner). The cause was the stack's hot end (first entry of the stack section). After that fix the error is -0.38 C at slow_cold and -1.52 C at fast_hot, both at 125 C (bench tempco on the extracted core, in CI, with the correction below).
+- **The hot-end error at fast_hot is unchanged.** temp_error stays -0.17, -0.55 and -1.69 C at typ, slow_cold and fast_hot (bench tempco on the extracted core), against the 1.4 C we aimed for with 1.0 C as the goal. The three cells tried for it (leakage balance on wide fingers, and two cells within the model's range) are in the stack section: the first leans on the model's extrapolation, the second reached 0.71 C on the schematic but 3.5 C of mismatch at 3 sigma, and the third missed the stack voltage floor.
 - **Supply shift grew from -0.06 C to -0.30 C at 27 C** (bench supply, in CI) once the cascode bias diode was shortened to 100 um, because the copy's cascode has less drain voltage at 1.08 V. It stays within the 1.0 C limit.
 - **A quadratic correction left -0.87 C at 85 C at typ.** Once the stack was fixed, f(T)/f(27 C) lies above the PTAT line at -30 C (+0.35%) and at 125 C (+0.75%) and below it at 85 C (-0.11%), a shape that two coefficients in f/f(27 C) cannot follow. The fixed correction now has three, fitted at typ by ``make correction``, so it was exact at the four check temperatures at typ. Between them the error was not measured on transistors. The correction is now fitted to the model's record in 5 C steps (system model section). The core's ICHG correction for the mismatch rows keeps two coefficients, since that bench has two temperatures besides 27 C.
 - **One runt pulse on OUT when VREF arrives late at fast_hot.** In the late_vref run of the CI at fast_hot, OUT rises at 200.23 us, with VREF still near 14 mV, and again 0.27 us later. Regular periods of 21.09 us follow. While VREF is that low, the comparator on the capacitor in reset sits at its offset, and the latch toggles once before it settles. OUT stays low for the whole 200 us before VREF arrives, and the typ and slow_cold runs show no runt. The runt falls inside the start-up time that the row startup_late_reference measures (42.1 us). A PMIC that counts from the end of start-up never sees it. Not changed.
@@ -157,9 +195,10 @@ Layout
 The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py from the kit's device cells, 210.7 um by 335.7 um. ``signoff run signoff/core.toml`` passes DRC and LVS (142 devices), and every bench that holds the core whole simulates its extracted netlist. The stack and loop benches stay on the schematic, because the first reads device operating points by name and the second opens the loop inside the converter. layout/rule_check.py measures LU.b and the wide-metal spacing rules on the same GDS.
 
 - **Pair devices out of reach of their well ties.** Well ties along the top of the 36 um pair row left the far ends of the devices more than 20 um from a tie (LU.a). Every gap in the row now holds a 1 um tie column, so each device still has identical neighbours. The two halves of the OTA quad are split by a VDD tie rail for the same reason.
+- **A planted fault's layout build failed at random.** signoff builds the two circuit faults' layouts side by side, and the kit's PCell library writes and then deletes a fixed file name (bondpad_code_pre.py) in the temporary folder while it loads, so one build read a file the other had just removed, and the fault counted as an error. The layout rule now gives each KLayout run a temporary folder of its own (TMPDIR), and two builds at once both pass.
 - **The open start-up fault must reach the extracted core.** Its patch changes the bias netlist and layout/core.py alike, and the fault's build redraws the GDS, so that bias_startup fails at slow_cold on the extracted netlist.
 
 CI run time
 -----------
 
-A whole ``.ci/run`` on a clean clone with an empty HOME took 1453 s on 8 cores. Drawing the core, the rule measurement and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) take under a minute of it, the specification rows of signoff/fratick.toml 1087 s and its two circuit faults 324 s. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, four temperatures of 700 us each (up to 16 minutes with the machine loaded), and the model bench, about 6 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. Of a model run, the whole circuit at one temperature takes about 3 minutes and the six oscillator runs 2 minutes. The CI run time was 1170 s before the model and 549 s before the core ran from its extraction.
+A ``make test`` of this revision (pytest, rule measurement, both configurations) took 1351 s on 8 cores with a design unchanged from the run before, whose clean-clone ``.ci/run`` took 1622 s. Drawing the core, the rule measurement and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) take under a minute of it, the specification rows of signoff/fratick.toml about 1290 s and its two circuit faults about 350 s, side by side with them. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, four temperatures of 700 us each (up to 16 minutes with the machine loaded), and the model bench, about 6 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The check of the README's make targets is a dry run and takes under a second. The CI run time was 1170 s before the model and 549 s before the core ran from its extraction.

@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, and again for two cases found later by reading the plan and the specification.
 R1 to R10 were worked through by hand calculation or a short device sweep. R11 and R12 were checked by simulation at typ (benches late_vref and leakage).
 F1 to F6 come from a review of the first whole-circuit runs at the process corners. Each was rerun on the circuit as it now stands, with the benches named in its row.
+G1 to G7 come from a review of the drawn core, the model and the datasheet, and H1 to H5 from a review by reading of the next two pieces of work.
+C1 to C4 and D1 to D6 come from two one-reviewer reviews of proposed PTAT cells, each reviewer given only the specification and the cell's netlist, who checked findings with runs of their own.
 The last column names the bench, row or test of this project that now covers the case, or says plainly that nothing covers it yet.
 
 .. list-table::
@@ -105,3 +107,113 @@ The last column names the bench, row or test of this project that now covers the
      - question
      - Answered in the design notes: the cell is the follower form of the five-transistor cell and meets the same equation. The topology was not changed.
      - Design notes (bias and PTAT stack section).
+   * - G1
+     - The error at fast_hot (-1.69 C) is the stack's hot-end process spread. A lone unit and K device give VP(125 C)/VP(27 C) +3.54, +3.67 and +3.21% over PTAT at tt, ss and ff, and the K devices leak as much as the unit device each.
+     - serious
+     - Analysed, not fixed. The K side's own drain term (its Vds is its Vsg) is most of the lone pair's spread, and leakage most of its mean. Four leakage-only devices on MID brought the stack's spread to 0.04%, but only with 48 um fingers, whose threshold comes from the model's extrapolation beyond its 10 um width (C1). Cells within the model's range either lose the K side's Vds at fast 125 C or run in moderate inversion, whose bias sensitivity takes mismatch_hot to 3.5 C at 3 sigma. The cell is unchanged, the attempts are in the design notes, and the model-range item stands in signoff/pending.
+     - Lone pair sweep at tt, ss, ff, sf and fs and the stack sweeps in the design notes; row temp_error at every corner; pending item model_range.
+   * - G2
+     - The two comparator tails take 1.68 uW of 4.44 uW, both always on.
+     - moderate
+     - Not done yet. The idle comparator is still biased.
+     - Not covered yet; row power.
+   * - G3
+     - The loop bench reads 10.5 dB of loop gain at slow_cold and 125 C while the static error there needs about 45 dB.
+     - moderate
+     - Not done yet. The disagreement stands (10.5 dB and 101 degrees at slow_cold with ``--at temp=125``).
+     - Not covered yet; row loop_stability at the corner temperatures.
+   * - G4
+     - stack_margin_ends stood in signoff/pending with its attempts in prose only.
+     - minor
+     - Three records of different attempts (pedestal at 0.2 V, wider mirror sections, the mirror sections' lengths) are named in the row's out_of_reach. The best figure is -33.6 mV at fast_hot, 125 C, on x4.xmna1, whose margin reads its threshold less 4 kT/q.
+     - Row stack_margin_ends (bench stack), its out_of_reach records in doc/attempts/.
+   * - G5
+     - mismatch_hot had 0.09 C of margin on the 50 locked samples.
+     - minor
+     - The cell is unchanged, so the row and the model's contribution table (datasheet, mismatch section) stand. Series sections for the converter's long devices took the locked samples to -1.66 to 1.62 C and were put back (design notes). The 1.05 C aim is not reached.
+     - Row mismatch_hot (bench mismatch, 50 samples); the model's mismatch terms in the design notes.
+   * - G6
+     - model/ holds the system model and the benches' post-processing side by side.
+     - minor
+     - Not done yet.
+     - Not covered yet.
+   * - G7
+     - ``make sim``, the README's first command, failed on a fresh clone because the core's GDS was not its prerequisite.
+     - serious
+     - ``make sim`` and ``make crossings`` now depend on the GDS, and crossings runs its summary in the project's Python.
+     - tests/test_make_targets.py, which dry-runs every make target of the README in a copy of the tracked files and fails when a target calls signoff on a configuration whose layout it does not build, with a case in which the sim target loses its prerequisite.
+   * - H1
+     - Turning the idle comparator off by its own trip can lock the oscillator.
+     - serious
+     - Belongs with G2, not done yet.
+     - Not covered yet.
+   * - H2
+     - A circuit fault whose build redraws only the core leaves an extracted macro stale.
+     - serious
+     - Belongs with the drawn macro, not done yet. The core's faults still redraw the core, which is all that is extracted today.
+     - The [[fault]] entries of signoff/fratick.toml and signoff/core.toml.
+   * - H3
+     - A phase-margin row alone passes where the loop gain has collapsed.
+     - moderate
+     - Belongs with G3, not done yet.
+     - Not covered yet.
+   * - H4
+     - A CI check that runs ``make sim`` would add minutes.
+     - moderate
+     - The check of G7 dry-runs the targets instead, in under a second.
+     - tests/test_make_targets.py; CI run time in the design notes.
+   * - H5
+     - More cell current cannot close G1 within the power budget, and narrower pairs were worse.
+     - moderate
+     - Confirmed, and narrower fingers within the model's range are worse still at fast 125 C. The leakage balance alone cannot close G1 within the model's range (G1).
+     - Stack sweeps in the design notes.
+   * - C1
+     - The 48 um single fingers of the proposed cell lie outside the model card's width range of 0.15 to 10 um. Above 10 um the model's PMOS threshold keeps rising with width (0.237, 0.318 and 0.359 V at 10, 36 and 48 um, ff, 125 C), and the K side's Vsg at fast 125 C rests on that. Drawn as 8 um fingers, the K side has 65 mV of Vsg there.
+     - serious
+     - The proposed cell was dropped. The cell as built has 36 um fingers and shares the fault: drawn as four 9 um fingers, its stack alone reads about -10 C at fast_hot after a cubic correction fitted at typ. It stays open as the item model_range in signoff/pending, with the converter's devices longer than 10 um.
+     - Pending item model_range; design notes (stack and converter sections).
+   * - C2
+     - The four leakage devices on MID see TAIL - MID, up to 0.51 V in the top cell, against the K side's 0.22 V, so they overcompensate at 125 C, and the reading at 125 C moves -7.3 K per unit of model leakage.
+     - serious
+     - The leakage devices were dropped with the cell of C1.
+     - Design notes (stack section).
+   * - C3
+     - The bottom cell's mirror output section has 7.5 mV over the model's saturation voltage at ss, -30 C, 1.08 V.
+     - minor
+     - The project's criterion (4 kT/q over the overdrive) gives 19.8 mV there, and the mirror's ratio error at that point is part of the tempco runs. Not changed.
+     - Row stack_headroom (bench stack, slow_cold).
+   * - C4
+     - The cell mirror's two sides sit at different drain voltages (MID against OUT), so the mirror ratio moves by up to 3.4% in the top cell at 125 C, which the lone-device eta does not include.
+     - question
+     - The model takes the stack's shape from the core, so the mirror's part is in s(T), and the analytic slope's difference from the stack's is given in the datasheet.
+     - Model bench (slope_difference_pct); design notes (system model section).
+   * - D1
+     - The small-device cell (4 um by 10 um pair devices, K = 5) oscillates once its well capacitance on TAIL is added: 300 fF gives 81 mV peak to peak at fast, -30 C.
+     - serious
+     - That cell was not kept. The cell as built, whose K side puts several pF on OUT, stays settled with 3 pF from each TAIL to VSS at every corner at -30 and 125 C.
+     - Design notes (stack section), runs of the stack with added well capacitance.
+   * - D2
+     - The small-device cell's VP(T)/VP(27 C) spread over process uses most of the 2.0 C budget with an ideal bias, partly from the mirror's unequal drain voltages.
+     - serious
+     - That cell was not kept (D4).
+     - Design notes (stack section).
+   * - D3
+     - In moderate inversion VP rises 0.23% for each 1% of bias current.
+     - moderate
+     - Confirmed by the mismatch runs of that cell, whose bias offsets reach VP. That cell was not kept.
+     - Design notes (stack section).
+   * - D4
+     - The small-device cell's mismatch misses 1.5 C at 125 C with the stack alone (1.65 C at 3 sigma, 40 samples).
+     - serious
+     - Confirmed on the whole core: 3.5 C at 3 sigma (50 samples). That cell was not kept.
+     - Design notes (stack section).
+   * - D5
+     - The worst headroom of the small-device cell is at slow, 125 C and 1.08 V, where the top cell's tail has 50 mV.
+     - moderate
+     - That cell was not kept. The cell as built has 23 mV of margin there on its tightest device (bench stack).
+     - Project row stack_margin_ends at 125 C.
+   * - D6
+     - The model card was measured at 27 C only, so the cell's temperature behaviour rests on the model's temperature scaling.
+     - question
+     - Stands. Silicon data over temperature would be needed to close it.
+     - Not covered.

@@ -46,14 +46,14 @@ The figures below come from one `signoff run signoff/fratick.toml` of this revis
 | Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | 0.021 | 0.018 | 0.024 | model, noise estimated from .noise | met |
 | Stack voltage at 27 C (mV) | 250 to 310 | 276.6 | | | schematic stack and converter | met |
 | Stack saturation margin (mV) | at least 0 | | 19.8 | | schematic stack and converter | met |
-| Stack margin at -30 and 125 C, project row (mV) | at least 0 | 16.0, -1.3 | 19.8, 22.7 | 12.6, -33.6 | schematic stack and converter | unmet at 125 C, pending |
+| Stack margin at -30 and 125 C, project row (mV) | at least 0 | 16.0, -1.3 | 19.8, 22.7 | 12.6, -33.6 | schematic stack and converter | unmet at 125 C, out of reach after three recorded attempts, pending |
 | Dead time (% of period) | at most 0.5 | 0.276 | 0.249 | 0.291 | extracted core, schematic oscillator | met |
 | Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0100 | 0.0056 | 0.0295 | extracted core, schematic switches | met |
 | OTA loop phase margin (deg) | at least 60 | 70.1 | 72.7 | 67.3 | schematic converter | met |
 | Bias start-up (us) | at most 100 | 28.9 | 35.8 | 22.1 | extracted core, schematic comparators | met |
 | Core ICHG at 27 C, project row (nA) | 100.8 to 403.2 | 202.3 | 183.5 | 225.2 | extracted core (signoff/core.toml) | met |
 
-The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.13, -0.43 and -1.61 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The row not yet met, and the part of the specification not built yet, are listed in signoff/pending with their reasons. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Three planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model) and an open drain in the core's layout (LVS of signoff/core.toml).
+The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.13, -0.43 and -1.61 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The row not yet met, an open model-range item and the part of the specification not built yet are listed in signoff/pending with their reasons. The model-range item matters for reading the fast_hot figures: the PTAT cell's 36 um pair fingers and three long converter devices lie beyond the 10 um of the kit model card's valid range, and at fast 125 C the K devices' gate-source voltage rests on the model's extrapolation with width. The same cell in fingers within range reads about -10 C at fast_hot in the stack's own simulation (design notes). The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Three planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model) and an open drain in the core's layout (LVS of signoff/core.toml).
 
 ## Layout
 
@@ -67,13 +67,13 @@ The project needs ngspice (45 or later), KLayout, Magic and Netgen, the IHP SG13
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole circuit at typical and prints frequency and power |
+| `make sim` | draws the core if its GDS is missing, then runs the whole circuit at typical and prints frequency and power |
 | `make test` | runs the pytest cases, the layout rule measurement, then `signoff run` on signoff/core.toml and signoff/fratick.toml |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core's GDS, and fails on a violation |
 | `make layout-png` | redraws doc/core_layout.png from the GDS |
 | `make correction` | runs the model bench at typical, refits the fixed curvature correction to its record and writes model/correction.json |
-| `make plots` | redraws the datasheet's plots in doc/plots/ from the last `signoff run` of signoff/fratick.toml |
+| `make plots` | redraws the datasheet's plots in doc/plots/ from the last `signoff run` of signoff/fratick.toml (`make test` makes one) |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml, outside CI) |
 
 The macro holds no logic, so the project has no RTL, no Icarus testbench and no OpenROAD flow. The PMIC's count of OUT is modelled in Python (model/noise.py).

@@ -133,5 +133,6 @@ The core (bias with its start-up, PTAT stack and converter) is drawn by layout/c
 ## Limitations
 
 - The top cell's diode-connected mirror section leaves saturation at 125 C by 1.3 mV at typ and 33.6 mV at fast_hot (project row stack_margin_ends). The temperature error at 125 C includes its effect.
+- The PTAT cell's pair devices are 36 um single fingers, wider than the 10 um of the kit model card's valid range, and the converter's OTA mirror, copy and cascode bias diode are longer than its 10 um. At fast 125 C the K devices' gate-source voltage, and with it the figures at fast_hot, rests on the model's extrapolation with width. The same cell drawn in fingers within range reads about -10 C at fast_hot after the correction in the stack's own simulation. This stands open.
 - The thermal-shutdown comparator with hysteresis is not part of this macro yet.
 - Noise and resolution are estimates from .noise of the core, as above.
