@@ -201,4 +201,4 @@ The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py 
 CI run time
 -----------
 
-A ``make test`` of this revision (pytest, rule measurement, both configurations) took 1351 s on 8 cores with a design unchanged from the run before, whose clean-clone ``.ci/run`` took 1622 s. Drawing the core, the rule measurement and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) take under a minute of it, the specification rows of signoff/fratick.toml about 1290 s and its two circuit faults about 350 s, side by side with them. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, four temperatures of 700 us each (up to 16 minutes with the machine loaded), and the model bench, about 6 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The check of the README's make targets is a dry run and takes under a second. The CI run time was 1170 s before the model and 549 s before the core ran from its extraction.
+A ``make test`` of this revision (pytest, rule measurement, both configurations) took 1351 s on 8 cores. A ``.ci/run`` on a clean clone with an empty HOME took 1902 s, over the 30 minutes we aim for, but for its first 11 minutes another signoff run of the planted faults shared the machine. The clean clone's figures equal the make test run's. Drawing the core, the rule measurement and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) take under a minute of it, the specification rows of signoff/fratick.toml about 1290 s and its two circuit faults about 350 s, side by side with them. signoff runs the benches side by side, one core each. The longest single runs are the tempco bench at each corner, four temperatures of 700 us each (up to 16 minutes with the machine loaded), and the model bench, about 6 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The check of the README's make targets is a dry run and takes under a second. The CI run time was 1170 s before the model and 549 s before the core ran from its extraction.
