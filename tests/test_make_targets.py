@@ -57,8 +57,6 @@ def unbuilt_layouts(tree, target):
     # that building the layout on its own would run.
     missing = []
     for layout in sorted(layouts):
-        if (tree / layout).exists():
-            continue
         needed = dry_run(tree, layout).splitlines()
         if not needed or not set(needed) <= set(commands.splitlines()):
             missing.append(layout)
