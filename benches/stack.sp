@@ -76,7 +76,7 @@ end
 let ota_pair_margin_mv = 1000 * least
 
 let least = 1
-foreach dev xota.xcasa xota.xcasb xota.xload xota.xloadout
+foreach dev xota.xcasa xota.xcasb xota.xload1 xota.xloadout1
   let vds = abs(@n.xconverter.{$dev}.nsg13_lv_nmos[vds])
   let vov = abs(@n.xconverter.{$dev}.nsg13_lv_nmos[vgs]) - abs(@n.xconverter.{$dev}.nsg13_lv_nmos[vth])
   let least = min(least, vds - (vov * (vov gt 0) + 4 * vt))

@@ -23,12 +23,15 @@ CHARGE_R = (49.0, 51)
 PEDESTAL_R = (60.35, 30)
 OTA_PAIR = (10.0, 8.0)   # one quarter of the quad
 OTA_CASCODE = (2.0, 2.0)
-OTA_LOAD = (1.0, 50.0)
-PASS = (10.0, 1.0)
+OTA_LOAD = (2.0, 10.0)   # one of ten series sections a side
+PASS = (80.0, 1.0)
+PASS_FINGERS = 8
 INJECTOR = (0.3, 2.0)
-COPY = (20.0, 40.0)      # one half of each copy device, in two fingers
+COPY = (80.0, 10.0)      # one of four series sections a side
+COPY_FINGERS = 8
 CASCODE = (2.0, 4.0)     # one half of each cascode
-CASCODE_DIODE = (1.0, 100.0)
+CASCODE_DIODE = (1.0, 10.0)
+CHAIN_SECTIONS = 10      # OTA load sides and the cascode diode, in series
 START_CAP = 10.0         # XCS side
 COMP_CAP = 28.0          # xcomp side
 SHIFT_CAP = 36.5         # XCC side
@@ -139,6 +142,23 @@ class Mos:
     def terminals(self):
         for index, x in enumerate(self.strips):
             yield (self.source if index % 2 == 0 else self.drain), x, "strip"
+        for x in self.gates:
+            yield self.gate, x, "gate"
+
+
+class Chain(Mos):
+    """Series sections of one gate in a multi-gate PCell, inner diffusions left unwired.
+
+    The drain is the right-hand strip, or the left-hand one when flipped."""
+
+    def __init__(self, name, kind, w, l, nets, sections, flipped=False):
+        super().__init__(name, kind, w * sections, l, nets, ng=sections)
+        self.flipped = flipped
+
+    def terminals(self):
+        left, right = (self.drain, self.source) if self.flipped else (self.source, self.drain)
+        yield left, self.strips[0], "strip"
+        yield right, self.strips[-1], "strip"
         for x in self.gates:
             yield self.gate, x, "gate"
 
@@ -456,13 +476,20 @@ def core_rows():
         Mos("XMN1", "nmos", *unit, ("VSS", "NB", "NB")),
         Mos("XMN2", "nmos", 8 * UNIT_W, UNIT_L, ("RTOP", "NB", "PB"), ng=8),
         Mos("xcascsink", "nmos", *unit, ("VSS", "NB", "casc")),
-        Mos("xpass", "nmos", *PASS, ("top", "gate", "drain")),
+        Mos("xpass", "nmos", *PASS, ("top", "gate", "drain"), ng=PASS_FINGERS),
     ])
-    ota_n = Row([
-        Mos("xload", "nmos", *OTA_LOAD, ("VSS", "mirror", "mirror")),
+    # Each load side is two chains of five sections, laid as a cross-coupled quad
+    # with the drain-end chains in the upper row.
+    half = CHAIN_SECTIONS // 2
+    ota_upper = Row([
+        Chain("xload1", "nmos", *OTA_LOAD, ("ld5", "mirror", "mirror"), half),
         Mos("xcasa", "nmos", *OTA_CASCODE, ("mirror", "diode", "diode")),
         Mos("xcasb", "nmos", *OTA_CASCODE, ("sink", "diode", "gate")),
-        Mos("xloadout", "nmos", *OTA_LOAD, ("VSS", "mirror", "sink")),
+        Chain("xloadout1", "nmos", *OTA_LOAD, ("lo5", "mirror", "sink"), half, flipped=True),
+    ])
+    ota_lower = Row([
+        Chain("xloadout6", "nmos", *OTA_LOAD, ("VSS", "mirror", "lo5"), half),
+        Chain("xload6", "nmos", *OTA_LOAD, ("VSS", "mirror", "ld5"), half, flipped=True),
     ])
     bias_p = Row([
         Mos("XMP1", "pmos", *unit, ("VDD", "PB", "PB")),
@@ -471,7 +498,7 @@ def core_rows():
         Mos("XMS1", "pmos", *INJECTOR, ("VDD", "SU", "NB")),
         Mos("xtail", "pmos", 2 * UNIT_W, UNIT_L, ("VDD", "PB", "tail")),
     ], bulk="VDD")
-    diode = Row([Mos("xcascdiode", "pmos", *CASCODE_DIODE, ("VDD", "casc", "casc"))], bulk="VDD")
+    diode = Row([Chain("xcascdiode", "pmos", *CASCODE_DIODE, ("VDD", "casc", "casc"), CHAIN_SECTIONS)], bulk="VDD")
 
     # The input pair is a cross-coupled quad, and so are the copy and its cascode.
     inp = ("tail", "vp", "diode")
@@ -479,22 +506,31 @@ def core_rows():
     quad_low = Row([Mos("xinp1", "pmos", *OTA_PAIR, inp), Mos("xinn1", "pmos", *OTA_PAIR, inn)], bulk="VDD")
     quad_high = Row([Mos("xinn2", "pmos", *OTA_PAIR, inn), Mos("xinp2", "pmos", *OTA_PAIR, inp)], bulk="VDD")
 
-    copy_in, copy_out = ("VDD", "drain", "xin"), ("VDD", "drain", "xout")
+    # Each copy side is a chain of four sections from its cascode down to VDD, and
+    # the sections of the two sides alternate in four rows.
+    copy_nets = {side: [top] + [f"{stem}{n}" for n in range(1, 4)] + ["VDD"]
+                 for side, top, stem in (("in", "xin", "ci"), ("out", "xout", "co"))}
+
+    def copy(side, n):
+        nets = copy_nets[side]
+        return Mos(f"xcopy{side}{n}", "pmos", *COPY, (nets[n], "drain", nets[n - 1]), ng=COPY_FINGERS)
+
     cascode_in, cascode_out = ("xin", "casc", "drain"), ("xout", "casc", "ICHG")
-    copy_low = Row([
-        Mos("xcopyin1", "pmos", *COPY, copy_in, ng=2), Mos("xcopyout1", "pmos", *COPY, copy_out, ng=2),
-        Mos("xcascin1", "pmos", *CASCODE, cascode_in), Mos("xcascout1", "pmos", *CASCODE, cascode_out),
-    ], bulk="VDD")
-    copy_high = Row([
-        Mos("xcopyout2", "pmos", *COPY, copy_out, ng=2), Mos("xcopyin2", "pmos", *COPY, copy_in, ng=2),
-        Mos("xcascout2", "pmos", *CASCODE, cascode_out), Mos("xcascin2", "pmos", *CASCODE, cascode_in),
-    ], bulk="VDD")
+    copy_rows = [
+        Row([copy("in", 1), copy("out", 1),
+             Mos("xcascin1", "pmos", *CASCODE, cascode_in), Mos("xcascout1", "pmos", *CASCODE, cascode_out)], bulk="VDD"),
+        Row([copy("out", 2), copy("in", 2),
+             Mos("xcascout2", "pmos", *CASCODE, cascode_out), Mos("xcascin2", "pmos", *CASCODE, cascode_in)], bulk="VDD"),
+        Row([copy("in", 3), copy("out", 3)], bulk="VDD"),
+        Row([copy("out", 4), copy("in", 4)], bulk="VDD"),
+    ]
 
     return [Rail("VSS", "p"), bias_n, Tracks(), Gap(0.8),
-            Rail("VSS", "p"), ota_n, Tracks(), Gap(1.5),
+            Tracks(), ota_upper, Rail("VSS", "p"), ota_lower, Tracks(), Gap(1.5),
             Tracks(), bias_p, Rail("VDD", "n"), Gap(1.0),
             Tracks(), quad_low, Rail("VDD", "n"), quad_high, Tracks(), Gap(1.0),
-            Tracks(), copy_low, Rail("VDD", "n"), copy_high, Tracks(), Gap(1.0),
+            Tracks(), copy_rows[0], Rail("VDD", "n"), copy_rows[1], Tracks(), Gap(1.0),
+            Tracks(), copy_rows[2], Rail("VDD", "n"), copy_rows[3], Tracks(), Gap(1.0),
             Tracks(), diode, Rail("VDD", "n")]
 
 
@@ -640,8 +676,8 @@ def main():
     cell_box = cell.cell.dbbox()
 
     # SPINE
-    order = ["RTOP", "ped", "top", "SU", "gate", "VSS", "VDD", "PB", "NB", "casc", "drain", "diode",
-             "xin", "xout", "tail", "vp", "N1", "N2", "N3", "ICHG"]
+    order = ["RTOP", "ped", "top", "SU", "gate", "VSS", "VDD", "PB", "NB", "casc", "drain", "diode", "mirror", "ld5", "lo5",
+             "xin", "xout", "ci1", "ci2", "ci3", "co1", "co2", "co3", "tail", "vp", "N1", "N2", "N3", "ICHG"]
     trunks, x = {}, 0.0
     for net in order:
         width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK

@@ -310,8 +310,8 @@ def read_circuit(folder=NETLISTS):
               "shift_source": ("ptat_cell", "xms1", chain), "lift_source": ("ptat_cell", "xms2", chain),
               "shift_sink": ("ptat_cell", "xmk1", chain), "lift_sink": ("ptat_cell", "xmk2", chain),
               "ota_plus": ("vtoi_ota", "xinp", parallel), "ota_minus": ("vtoi_ota", "xinn", parallel),
-              "ota_diode": ("vtoi_ota", "xload", parallel), "ota_output": ("vtoi_ota", "xloadout", parallel),
-              "copy_in": ("vtoi_output", "xcopyin", parallel), "copy_out": ("vtoi_output", "xcopyout", parallel)}
+              "ota_diode": ("vtoi_ota", "xload", chain), "ota_output": ("vtoi_ota", "xloadout", chain),
+              "copy_in": ("vtoi_output", "xcopyin", chain), "copy_out": ("vtoi_output", "xcopyout", chain)}
     groups = {group: tuple((subckt, device.name) for device in arrange(members(found[subckt], stem)))
               for group, (subckt, stem, arrange) in layout.items()}
     everything = {(subckt, name): device for subckt, table in found.items() for name, device in table.items()}
@@ -354,8 +354,9 @@ def sensitivities(figures, stack, circuit, where=""):
 
     plus, minus = side("ota_plus"), side("ota_minus")
     add("OTA pair", *pair(plus, minus, 1.0 / stack))
-    add("OTA mirror", *mirror(side("ota_diode"), side("ota_output"), -split_resistance(plus, minus) / stack))
-    add("copy", *mirror(side("copy_in"), side("copy_out"), 1.0))
+    add("OTA mirror", *mirror(side("ota_diode", series=True), side("ota_output", series=True),
+                              -split_resistance(plus, minus) / stack))
+    add("copy", *mirror(side("copy_in", series=True), side("copy_out", series=True), 1.0))
     return found
 
 

@@ -158,7 +158,9 @@ def test_project_netlists_give_the_matched_groups():
     assert [name for _, name in circuit.groups["cell_diode"]] == ["xmna1", "xmna2", "xmna3", "xmna4"]
     assert len(circuit.groups["k_side"]) == 8
     copy = circuit.devices[("vtoi_output", "xcopyout1")]
-    assert (copy.kind, copy.width, copy.length) == ("pmos", pytest.approx(20e-6), pytest.approx(40e-6))
+    assert (copy.kind, copy.width, copy.length) == ("pmos", pytest.approx(80e-6), pytest.approx(10e-6))
+    assert [name for _, name in circuit.groups["copy_out"]] == ["xcopyout1", "xcopyout2", "xcopyout3", "xcopyout4"]
+    assert [name for _, name in circuit.groups["ota_diode"]] == [f"xload{n}" for n in range(1, 11)]
     assert [name for _, name in circuit.groups["shift_source"]] == ["xms1a", "xms1b"]
     assert [name for _, name in circuit.groups["lift_sink"]] == ["xmk2a", "xmk2b"]
 
