@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from model.blocks import Corner, SimulationError, require
-from model.waveform import WaveformError, read_table
+from postprocess.waveform import WaveformError, read_table
 
 CELL = "ptat_cell"
 OPENED = "ptat_cell_opened"

@@ -137,8 +137,8 @@ The last column names the bench, row or test of this project that now covers the
    * - G6
      - model/ holds the system model and the benches' post-processing side by side.
      - minor
-     - Not done yet.
-     - Not covered yet.
+     - The waveform reader and the bench figures moved to postprocess/, which the whole-circuit benches' post commands now run. The trim and correction arithmetic stays in model/, because the system model, the noise and mismatch estimates and the correction fit all use it, and the post-processing imports it from there. The model bench reads its own decks' waveforms through postprocess/ as well.
+     - Every whole-circuit bench, whose post command runs postprocess.measure; tests/test_measure.py and tests/test_waveform.py.
    * - G7
      - ``make sim``, the README's first command, failed on a fresh clone because the core's GDS was not its prerequisite.
      - serious

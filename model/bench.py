@@ -14,8 +14,8 @@ import numpy as np
 
 from model import mismatch, noise, system, trim
 from model.blocks import HELD_RAMP, Corner, SimulationError, converter_resistors, half_periods, require
-from model.measure import Run
-from model.waveform import WaveformError
+from postprocess.measure import Run
+from postprocess.waveform import WaveformError
 
 BLOCK_CELSIUS = (-30.0, 0.0, 27.0, 55.0, 85.0, 125.0)
 RAMP_CAPACITANCE = 5.6e-12

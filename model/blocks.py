@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.waveform import WaveformError, crossings, read_table
+from postprocess.waveform import WaveformError, crossings, read_table
 
 DECKS = Path(__file__).with_name("decks")
 CONVERTER = Path(__file__).resolve().parents[1] / "netlist" / "vtoi.spice"

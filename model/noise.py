@@ -9,7 +9,7 @@ from scipy.integrate import simpson
 
 from model.blocks import SimulationError, require
 from model.trim import ZERO_CELSIUS
-from model.waveform import WaveformError, read_table
+from postprocess.waveform import WaveformError, read_table
 
 TRANSRESISTANCE = 1e6    # V/A, the noise deck's ICHG sense
 RESISTOR = re.compile(r"onoise_n\..+\.nr1")   # NR1 is the r3_cmc element inside the kit's rppd

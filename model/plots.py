@@ -14,8 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model import system, trim  # noqa: E402
-from model.measure import settled_edges, supply_shifts  # noqa: E402
-from model.waveform import WaveformError, read_table, startup_time  # noqa: E402
+from postprocess.measure import settled_edges, supply_shifts  # noqa: E402
+from postprocess.waveform import WaveformError, read_table, startup_time  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 COLOURS = {"typ": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}

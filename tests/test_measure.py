@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import measure
-from model.waveform import WaveformError
+from postprocess import measure
+from postprocess.waveform import WaveformError
 from tests.synthetic import ping_pong, square, write_table
 
 

@@ -6,7 +6,7 @@ from scipy.special import sici
 
 from model import noise
 from model.blocks import SimulationError
-from model.waveform import WaveformError
+from postprocess.waveform import WaveformError
 
 GATE = 1e-3
 

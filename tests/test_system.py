@@ -3,7 +3,7 @@ import pytest
 
 from model import system, trim
 from model.blocks import Corner, SimulationError, converter_resistors, half_periods, require, spice_number
-from model.waveform import WaveformError
+from postprocess.waveform import WaveformError
 from synthetic import ping_pong, write_table
 
 CELSIUS = np.array([-30.0, 0.0, 27.0, 55.0, 85.0, 125.0])

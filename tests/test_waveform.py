@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.waveform import Settle, WaveformError, crossings, read_table, settled_period, startup_time
+from postprocess.waveform import Settle, WaveformError, crossings, read_table, settled_period, startup_time
 from tests.synthetic import square, write_table
 
 

@@ -1,6 +1,6 @@
 """Figures of the whole-circuit benches, from the waveforms that each deck writes.
 
-Run as a signoff post script: python3 -m model.measure BENCH, with SIGNOFF_DIR set.
+Run as a signoff post script: python3 -m postprocess.measure BENCH, with SIGNOFF_DIR set.
 A figure is printed only from a settled run with the bias up; anything else
 exits non-zero with the reason on stderr.
 """
@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from model import trim
-from model.waveform import WaveformError, crossings, read_table, settled_period, startup_time
+from postprocess.waveform import WaveformError, crossings, read_table, settled_period, startup_time
 
 # Supply current below half the budgeted 2.9 uA (scaled PTAT) means a dead bias
 HALF_SUPPLY_UA = 1.45
@@ -165,7 +165,7 @@ BENCHES = {"osc": osc, "tempco": tempco, "supply": supply, "startup": startup,
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m model.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m postprocess.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -90,7 +90,8 @@ The make targets build the Python environment in build/venv first (numpy, scipy,
 | netlist/ | one hand-written subcircuit a block: bias, ptat_cell, ptat_stack, vtoi, core, comparator, oscillator, buffer, fratick |
 | benches/ | ngspice decks, one a bench of signoff/fratick.toml (the model bench's own decks are in model/decks/) |
 | layout/ | the core's drawing script, its picture script and the rule measurement |
-| model/ | the system model, its bench and block decks, the noise and mismatch estimates, the period and trim-error code used by the benches, the fixed correction and the plot script |
+| model/ | the system model, its bench and block decks, the noise and mismatch estimates, the fixed correction with the PMIC's trim arithmetic, and the plot script |
+| postprocess/ | the whole-circuit benches' post-processing, which reads each deck's waveforms and prints the bench's figures |
 | tests/ | pytest cases with known answers, and the planted faults |
 | signoff/ | sign-off configurations (whole macro, drawn core), the locked limits and the pending list |
 | crossings/ | the crossing corners, kept out of CI, and their summary script |
