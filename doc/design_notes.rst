@@ -319,9 +319,123 @@ Voltage-to-current converter
 
   The bias units of the tails barely matter, because a cell's voltage does not depend on its current in weak inversion. The 50 fixed-seed samples of the extracted core then gave a 3-sigma spread of 0.77 C at -30 C and 1.30 C at 125 C (bench mismatch at typ). The model bench now computes this table from the kit's coefficients and the devices' own operating points at every corner (system model section). Its current-factor and size terms stay under 0.003 C at 1 sigma, so the rest is the uncertainty of a 3-sigma figure from 50 samples, about 10%. The cell mirror and the OTA mirror are the next terms to grow if the 1.05 C aim is wanted. A longer OTA mirror brings back the pole-zero doublet of the phase margin entry below, and a larger cell mirror widens the stack's hot-end spread.
 - **Long converter devices lie outside the model card's range.** The OTA mirror (1 um by 50 um a side), the copy halves (4 um by 40 um) and the cascode bias diode (1 um by 100 um) are longer than the model card's 10 um. We made each a series chain of sections of the same width, at most 10 um long, with the same total length, drawn as one multi-gate device with its inner diffusions left unwired (DRC and LVS clean, 171 devices). On the schematic at typ, slow_cold and fast_hot ICHG moved by -0.03, +0.02 and -0.11%, the phase margin from 70.1, 72.7 and 67.3 to 70.7, 73.2 and 68.5 degrees, the supply shift by under 0.005 C and the frequency by under 0.11% (benches core, loop, supply and osc with a copy of signoff/fratick.toml without the core's layout). But every section takes a mismatch draw of its own, and a chain's drain-end section carries the largest share of its threshold mismatch (41% of a copy chain's), so the 50 locked samples of the extracted core gave -0.96 to 0.97 C at -30 C and -1.66 to 1.62 C at 125 C (mean and 3 sigma, bench mismatch), against -0.71 to 0.83 and -1.41 to 1.20 C with the long devices. mismatch_hot would have failed, so the long devices were put back, and they stand under model_range in signoff/pending, now 20 um by 40 um in two fingers for the copy halves. The PTAT pair left that item with the cell now built. The model's own estimate moved only from 1.22 to 1.25 C at 125 C, so the locked draw also reads high.
+- **The converter within the model card's range (J3).** Every converter device is now a finger of at most 10 um by 10 um. Each OTA mirror side is a chain of ten 2 um by 10 um sections (2 um by 100 um in all, four times the area of the 1 um by 50 um device, at the same W/L), drawn as two five-gate devices a side in a cross-coupled quad. Each copy side is a chain of four 80 um by 10 um sections of eight fingers (80 um by 40 um in all, twice the width of before), and the cascode bias diode is a chain of ten 1 um by 10 um sections. The extra area goes where the drain-end share of a chain sits. The model's estimate at typ (the contribution table of the G5 entry, bench model) gives the OTA mirror 0.097 C and the copy 0.132 C at 125 C at 1 sigma, against 0.185 and 0.153 C with the long devices, and 1.12 C at 3 sigma in all against 1.24 C. The wider mirror moves its pole-zero doublet below the loop's crossover, so the unity gain falls to 61 to 88 kHz and the phase margin rises to 87 to 89 degrees (next entry). ``make range`` reads 524 fingers in netlist/ and in the extracted core, none outside the range, and the list of known misses is empty. The locked draw is in the whole circuit section.
+- **Loop gain of 20.5 dB at slow process and 125 C (G3, K2).** The loop bench read 20.5 dB at 10 Hz at slow_cold with ``--at temp=125`` (10.5 dB with the cell of 36 um single fingers), against 34.3 dB at typ and 40.1 dB at fast_hot at 125 C and 51 to 53 dB at -30 C. The operating points showed the OTA's output device (xinn) with 0.12 V of drain room and a gm/gds of 26 there. Its source sits one pair Vsg above VP and its drain one pass-device Vgs above TOP, so its Vds is the pair's Vsg less the pass device's Vgs, which the pedestal does not move. A second method confirmed the reading. bench loop_step closes the loop, steps 40 nA into TOP at 250 us and compares the shift of V(TOP) - VP with that of a copy of the output stage whose gate is held from just before the step. The ratio of the two, less one, is the loop gain at DC times 1/(1 - Rped/(R + Rped)), about 4.6 dB above the broken loop's figure, because the pedestal's path through the stack to INP is positive feedback that the broken loop includes. On the circuit before the fix (same bench on the netlists of that time) the closed loop moved 298 uV against 6.99 mV open at slow_cold and 125 C, 27 dB, against 20.5 + 4.6 dB from the broken loop. At typ and fast_hot at 125 C and at -30 C the two methods agreed within 1.5 dB. So the circuit was at fault, not the bench. The pass device went from 10 um to 80 um wide in eight fingers, which lowers its Vgs by about 90 mV at 125 C, and the wider copy of the J3 entry gives the pass device 43 mV more drain room. Both methods at -30 and 125 C at every corner (benches loop and loop_step on the schematic, 40 nA step, settling to 2% of the step off ICHG):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, temperature
+       - Phase margin (deg)
+       - Unity gain (kHz)
+       - Loop gain at 10 Hz (dB)
+       - Step, closed and open shift (uV, mV)
+       - Step overshoot (%)
+       - Step settling (us)
+       - V(TOP) short of VP (%)
+     * - typ, -30 C
+       - 87.7
+       - 77.7
+       - 55.5
+       - 6.3, 6.19
+       - 0
+       - 26.5
+       - -0.021
+     * - typ, 125 C
+       - 88.4
+       - 74.0
+       - 45.2
+       - 16.7, 6.19
+       - 0
+       - 26.4
+       - 0.055
+     * - slow_cold, -30 C
+       - 87.3
+       - 67.5
+       - 54.9
+       - 7.8, 6.75
+       - 0
+       - 28.0
+       - -0.020
+     * - slow_cold, 125 C
+       - 88.2
+       - 60.8
+       - 42.9
+       - 25.6, 6.58
+       - 0
+       - 27.9
+       - 0.076
+     * - fast_hot, -30 C
+       - 88.2
+       - 88.1
+       - 55.3
+       - under 0.1, 6.89
+       - 0
+       - 25.1
+       - -0.038
+     * - fast_hot, 125 C
+       - 89.4
+       - 88.2
+       - 45.2
+       - -5.7, 10.58
+       - 0
+       - 24.8
+       - -0.001
+
+  At fast_hot the closed-loop shift is a few microvolts either way, smaller than the broken loop's 45 dB predicts (34 uV at 125 C), so the step gives no gain figure there. The project rows loop_phase_margin_ends (at least 60 degrees) and loop_gain_ends (at least 40 dB) hold the broken loop at -30 and 125 C at every corner. At ss, 1.08 V and 125 C with bcs passives the loop gain is 42.7 dB and the phase margin 89.5 degrees (cross_slow_hot_low in ``make crossings``).
+- **The OTA tail stays short of room at slow process, 1.08 V and 125 C (K2).** The OTA tail, the pair and VP share VDD, and a device's room is judged as for the stack (Vds less its overdrive and 4 kT/q). With the design above the margins in mV, with V(TOP)'s shortfall from VP, are (bench stack on the schematic, slow_cold and fast_hot with ``--at temp=-30,125 --at vdd=1.08``, and cross_slow_hot_low):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Case
+       - OTA tail
+       - OTA pair
+       - Pass
+       - Copy
+       - V(TOP) short of VP (%)
+     * - ss, 1.08 V, -30 C
+       - 155
+       - 80
+       - 203
+       - 75
+       - -0.017
+     * - ss, 1.08 V, 125 C
+       - -53
+       - 72
+       - -20
+       - 91
+       - 0.080
+     * - ss, 1.08 V, 125 C, bcs passives
+       - -83
+       - 69
+       - -37
+       - 104
+       - 0.066
+     * - ff, 1.08 V, -30 C
+       - 227
+       - 130
+       - 290
+       - 98
+       - -0.032
+     * - ff, 1.08 V, 125 C
+       - 10
+       - 85
+       - 67
+       - 30
+       - 0.020
+
+  The pair's output device now has its room, which is what the loop gain needed. The tail and the pass device do not, and four attempts each broke another figure (benches loop and stack at slow_cold with ``--at temp=125``, one run each):
+
+  - A tail of one bias unit instead of two lowers the pair's Vsg and gave the tail 23 mV more, but the pair's output device lost the same, the loop gain fell to 38.7 dB and the static error rose to 0.17%.
+  - A pair of four 10 um fingers a side did the same (tail -28 mV, loop gain 38.3 dB).
+  - A pedestal resistor 20% smaller lowers VP at 125 C, but the stack's margin at -30 C fell one for one with PED, to -10 mV at fast_hot.
+  - A pedestal of rhigh, whose negative temperature coefficient keeps PED nearly flat, took the stack's own margin at 125 C to -81 mV at fast_hot, since the bottom cell needs a PED that rises with temperature.
+
+  The tail's shortfall costs common-mode rejection only, and the rows that depend on it (loop gain, static error inside the tempco runs) are met, so converter_margin_hot_low stays in signoff/pending with these figures.
 - **Copy cascode left saturation near VREF at fast 125 C and 1.08 V.** With the copy at 8 um by 40 um and its cascode bias at 1 um by 160 um, the copy took 0.51 V at fast_hot and the cascode had no room left once the ramp neared 0.6 V. The ramp slowed by 2.3% between 0.1 and 0.5 V (bench osc in crossings/crossings.toml at cross_fast_hot_low). The cascode bias diode is now 1 um by 100 um. The ramp then slows by 0.63% at that crossing against 0.56% at fast_hot, and OUT is 0.28% slower at 1.08 V than at 1.32 V at fast 125 C.
 - **The ramp slows near VREF at fast_hot.** The ramp's slope falls by 0.56% between 0.1 and 0.5 V at fast_hot, by 0.22% at typ and by 0.02% at slow_cold (bench osc, slopes read from the capacitor waveforms). It is not the current: the core's ICHG moves by only 0.06% between 0.1 and 0.5 V at 125 C at every corner (bench core with the capacitor node held at either voltage). It is the comparator input gate's capacitance, which grows as the ramp nears VREF and the input device leaves weak inversion, earlier where the threshold is low. The period depends only on the charge taken to reach VREF, and that charge is 0.22% above the linear ramp at fast_hot, 0.11% at typ and 0.04% at slow_cold. We estimate the part that process moves at one temperature at about 0.1% at 125 C, or 0.4 C of the error budget, from these three figures. The whole-circuit tempco runs include it, and we kept it.
-- **The converter's static error grows at 125 C.** V(TOP) falls short of VP by 0.03% at 27 C at every corner, and at 125 C by 0.18% at typ, 0.55% at slow_cold's process and supply and 0.15% at fast_hot (bench core on the schematic with ``--at temp=27,125``, V(TOP) against VP). The typical part is in the fixed correction. The 0.37% that slow process adds at 125 C is in the tempco runs, where it partly cancels the stack's own rise at slow_cold. The loop bench reads a loop gain of only 10.5 dB at 10 Hz at slow_cold with ``--at temp=125``, against 40 to 44 dB at typ and fast_hot, which does not agree with the static error above (a loop gain near 180). The cause of that reading is not found yet. The phase margin there is 101 degrees. With the wider copy of the K2 entry the static error at ss, 1.08 V and 125 C is 0.27% (bench stack).
+- **The converter's static error grows at 125 C.** V(TOP) falls short of VP by 0.03% at 27 C at every corner, and at 125 C by 0.18% at typ, 0.55% at slow_cold's process and supply and 0.15% at fast_hot (bench core on the schematic with ``--at temp=27,125``, V(TOP) against VP). The typical part is in the fixed correction. The 0.37% that slow process adds at 125 C is in the tempco runs, where it partly cancels the stack's own rise at slow_cold. The loop bench reads a loop gain of only 10.5 dB at 10 Hz at slow_cold with ``--at temp=125``, against 40 to 44 dB at typ and fast_hot. With the wider copy of the K2 entry the static error at ss, 1.08 V and 125 C is 0.27% (bench stack). The cause was the OTA output device's room, and the static error there is now 0.08% (G3 entry above).
 - **Loop gain read -3.7 at DC.** Breaking the loop only at the OTA's feedback input left a second path closed, from R through the pedestal and the stack to the other OTA input. We break the loop at the OTA output (the pass gate) instead, where both paths pass, with Middlebrook's double injection (bench loop).
 - **Copy output resistance of 260 V at fast_hot.** The copy devices sat at 4 to 5 kT/q of drain-source voltage and the wide cascode's drain leakage at 125 C moved with the ICHG voltage. The copy devices were widened, the cascode narrowed to 4 um and its bias diode made 1 um by 80 um.
 - **OTA systematic offset of about -1 mV.** The NMOS mirror's drains sat at unequal voltages and its Early voltage was only about 7 V even at 80 um. The mirror is now cascoded.

@@ -122,8 +122,8 @@ The last column names the bench, row or test of this project that now covers the
    * - G3
      - The loop bench reads 10.5 dB of loop gain at slow_cold and 125 C while the static error there needs about 45 dB.
      - moderate
-     - Not done yet. The disagreement stands (10.5 dB and 101 degrees at slow_cold with ``--at temp=125``).
-     - Not covered yet; row loop_stability at the corner temperatures.
+     - A closed-loop step into TOP (bench loop_step) agreed with the broken loop, so the circuit was at fault. The OTA's output device had 0.12 V of drain room, because its Vds is the pair's Vsg less the pass device's Vgs. The pass device went from 10 um to 80 um wide and the loop gain at 10 Hz is now 42.9 to 55.5 dB at -30 and 125 C at every corner, with 87 to 89 degrees of phase margin. The two methods are compared in the design notes.
+     - Project rows loop_phase_margin_ends and loop_gain_ends (bench loop) at -30 and 125 C at every corner; bench loop_step for the step response; row loop_stability at the corner temperatures.
    * - G4
      - stack_margin_ends stood in signoff/pending with its attempts in prose only.
      - minor
@@ -157,8 +157,8 @@ The last column names the bench, row or test of this project that now covers the
    * - H3
      - A phase-margin row alone passes where the loop gain has collapsed.
      - moderate
-     - Belongs with G3, not done yet.
-     - Not covered yet.
+     - The loop's gain at 10 Hz is held at 40 dB or more beside its phase margin, at -30 and 125 C at every corner.
+     - Project row loop_gain_ends (bench loop), beside loop_phase_margin_ends.
    * - H4
      - A CI check that runs ``make sim`` would add minutes.
      - moderate
@@ -232,8 +232,8 @@ The last column names the bench, row or test of this project that now covers the
    * - J3
      - The converter's OTA mirror (50 um long), copy halves (40 um) and cascode bias diode (100 um) lie outside the card's range. A 1 um wide lv NMOS of 50 um in one piece carries 45% more than five 10 um sections in series in weak inversion, and series sections took the locked mismatch draw to -1.66 to 1.62 C at 125 C.
      - serious
-     - Not done yet. The three devices stand as drawn and are the only known misses of the range check.
-     - Not covered yet; ``make range`` lists them as known misses, and signoff/pending holds model_range.
+     - Each device is a chain of sections of at most 10 um, with the extra area where a chain's drain-end share sits. The OTA mirror is ten 2 um by 10 um sections a side (four times the area), the copy four sections of 80 um by 10 um a side in eight fingers (twice the width) and the cascode bias diode ten 1 um by 10 um sections. The model's estimate at 125 C fell from 1.24 to 1.12 C at 3 sigma. The list of known misses is empty and model_range has left signoff/pending.
+     - ``make range`` (every finger in netlist/ and in the extracted core); rows mismatch_cold and mismatch_hot (bench mismatch, 50 samples of the extracted core).
    * - K1
      - A flat 0.1 V shift has no room in the bottom cell at slow_cold, whose mirror output had 19.8 mV of margin, and a MOS follower's shift tracks the threshold that collapses the K side.
      - serious
@@ -242,8 +242,8 @@ The last column names the bench, row or test of this project that now covers the
    * - K2
      - A higher pedestal starves the converter at ss, 1.08 V and 125 C, where the OTA tail and the pass device lose their drain room.
      - serious
-     - Budgeted before the shift was fixed. The copy halves were widened from 4 um to 20 um (two 10 um fingers each), which lowers the copy's Vsg and gives the pass device back more than the pedestal took. V(TOP) falls short of VP by 0.31% at ss, 1.08 V, 125 C with best-case passives, against 2.04% before. The OTA tail and the pass device are still short of 4 kT/q over their overdrive there (-82 mV each), which the converter's work takes up with its loop-gain row.
-     - Bench stack, which prints the converter's margins and its static error beside the stack's; crossing cross_slow_hot_low in ``make crossings``; the budget table in the design notes.
+     - Budgeted before the shift was fixed. The copy halves were widened from 4 um to 20 um (two 10 um fingers each), which lowers the copy's Vsg and gives the pass device back more than the pedestal took. V(TOP) falls short of VP by 0.31% at ss, 1.08 V, 125 C with best-case passives, against 2.04% before. With the wider pass device and copy of G3 and J3 the shortfall is 0.066%, and the loop gain there is 42.7 dB. The OTA tail and the pass device are still short of 4 kT/q over their overdrive (-83 and -37 mV), and four attempts to give the tail its room each broke another figure (design notes), so converter_margin_hot_low stays in signoff/pending.
+     - Bench stack, which prints the converter's margins and its static error beside the stack's; project row loop_gain_ends; crossing cross_slow_hot_low in ``make crossings``; the budget tables in the design notes.
    * - K3
      - A level shift driven by one bias unit leaves KD at high impedance under several pF of K gates on OUT, and the local loop may ring.
      - serious
