@@ -486,72 +486,71 @@ with N = 4 and the drawn K = 8. The model bench (model/bench.py, bench model) ru
 Crossings
 ---------
 
-``make crossings`` runs the block benches at the crossings of the specification's ranges, which CI does not run (crossings/crossings.toml): slow and cold at 1.32 V, fast and hot at 1.08 V, slow MOS with fast passives at 125 C and the reverse at -30 C, slow and hot at 1.08 V, and sf and fs at 125 C, each at 1.2 V where the supply is not named, and then the lone-cell bench at every process and both supply ends. The stack rows are judged there too, although stack_voltage binds at typ and stack_headroom at slow_cold only. The last run took 8 minutes, partly beside other runs. The stack_margin_ends row is judged at -30 and 125 C whatever the crossing's own temperature, and the table gives its least value. The loop's low-frequency gain is bench loop's dc_gain_db.
+``make crossings`` runs the block benches at the crossings of the specification's ranges, which CI does not run (crossings/crossings.toml): slow and cold at 1.32 V, fast and hot at 1.08 V, slow MOS with fast passives at 125 C and the reverse at -30 C, slow and hot at 1.08 V, and sf and fs at 125 C, each at 1.2 V where the supply is not named, and then the lone-cell bench at every process and both supply ends. The stack rows are judged there too, although stack_voltage binds at typ and stack_headroom at slow_cold only. The last run took 10 minutes, beside other runs. The rows stack_margin_ends and loop_gain_ends are judged at -30 and 125 C whatever the crossing's own temperature, and the table gives their least value.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - loop_stability (deg)
-     - Loop gain at 10 Hz (dB)
+     - loop_gain_ends (dB)
      - bias_startup (us)
      - switch_leakage at 125 C (%)
      - stack_margin_ends (mV)
      - Stack slope at 125 C (%)
    * - ss, -30 C, 1.32 V, wcs passives
-     - 73.7
-     - 53.0
-     - 48.9
+     - 87.1
+     - 45.9 at 125 C
+     - 49.5
      - 0.0079
-     - 22.4 at -30 C
+     - 22.5 at -30 C
      - +2.86
    * - ff, 125 C, 1.08 V, bcs passives
-     - 71.5
-     - 26.6
-     - 35.3
+     - 89.2
+     - 43.5 at 125 C
+     - 36.1
      - 0.027
      - 8.9 at 125 C
-     - +2.59
+     - +2.58
    * - ss MOS, bcs passives, 125 C
-     - 68.8
-     - 30.9
-     - 43.5
+     - 89.1
+     - 45.4 at 125 C
+     - 43.9
      - 0.0054
-     - 10.1 at 125 C
+     - 10.6 at 125 C
      - +2.70
    * - ff MOS, wcs passives, -30 C
-     - 77.4
-     - 52.6
-     - 48.0
+     - 87.7
+     - 43.8 at 125 C
+     - 48.5
      - 0.035
      - -5.7 at 125 C
-     - +2.61
+     - +2.60
    * - ss, 125 C, 1.08 V, bcs passives
-     - 87.3
-     - 16.9
-     - 43.4
-     - 0.0045
-     - 13.3 at 125 C
-     - +2.72
+     - 89.5
+     - 42.7 at 125 C
+     - 43.9
+     - 0.0044
+     - 14.4 at 125 C
+     - +2.71
    * - sf, 125 C, 1.2 V
-     - 73.6
-     - 20.9
-     - 44.1
-     - 0.0078
-     - 17.0 at 125 C
-     - +2.67
+     - 88.1
+     - 42.6 at 125 C
+     - 44.5
+     - 0.0077
+     - 18.0 at 125 C
+     - +2.66
    * - fs, 125 C, 1.2 V
-     - 70.9
-     - 42.0
-     - 43.7
+     - 88.7
+     - 46.1 at 125 C
+     - 44.1
      - 0.015
      - 15.9 at 125 C
      - +2.80
 
-Every block works at every crossing, and the lone-cell loop rows hold at every process and supply end (cell_phase_margin 71.5 to 71.8 degrees, cell_loop_gain 33.1 to 35.2 dB). Two figures miss:
+Every block works at every crossing, and the lone-cell loop rows hold at every process and supply end (cell_phase_margin 71.5 to 71.8 degrees, cell_loop_gain 33.1 to 35.2 dB). One figure misses:
 
 - stack_margin_ends misses by 5.7 mV at 125 C with ff MOS and wcs passives, on the top cell's lift sink (x4.xmk2a), whose drain sits on the mirror gate G, low at fast 125 C. At the locked corners the row is met (least 7.9 mV at fast_hot). Sink sections of 10 um over 6 um instead of 8 um over 8 um gave +1.1 mV there and 7.2 mV at fast_hot (bench stack, one run each), too little to keep, and the change was not made. With the cell of 36 um single fingers this row missed by 33.8 and 34.6 mV on the fast crossings.
-- the OTA loop's gain at 10 Hz falls to 16.9 dB at ss, 125 C and 1.08 V and to 20.9 dB at sf and 125 C, where the OTA tail and the pass device are short of room (K2 entry of the stack section). That loop gain and its reading belong to the converter's own work.
 
 The first run of the whole-circuit osc bench at the fast and hot crossing (ff, 125 C, 1.08 V), with the cell of 36 um single fingers, found the copy cascode out of saturation near VREF, which is fixed (converter section). The osc bench there gave 48.84 kHz against 48.97 kHz at fast_hot, and 20.08 kHz at ss, -30 C and 1.32 V against 20.04 kHz at slow_cold. The whole-circuit benches were not run at the crossings with the cell now built.
 
