@@ -12,11 +12,11 @@ xcore vdd 0 ichg pb nb core
 .include netlist/core.spice
 
 * LOAD
-* ICHG goes to a source at the capacitor's trip level, and each comparator sits
+* ICHG goes to a source at the capacitor's trip level, and each comparator is enabled
 * with its inputs either side of VREF so that its tail runs.
 VICHG ichg 0 0.6
-xcompa vdd 0 vref below_a out_a pb nb comparator
-xcompb vdd 0 vref below_b out_b pb nb comparator
+xcompa vdd 0 vref below_a out_a vdd pb nb comparator
+xcompb vdd 0 vref below_b out_b vdd pb nb comparator
 VBELOWA below_a 0 0.5
 VBELOWB below_b 0 0.5
 COUTA out_a 0 5f          ; latch input

@@ -35,6 +35,11 @@ xp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; half the PMOS width
 .ends latch_inverter
 
+.subckt enable_inverter A Y VDD VSS
+xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; four small gates to drive
+xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum width
+.ends enable_inverter
+
 .subckt oscillator VDD VSS ICHG VREF PB NB Q
 
 * CAPACITORS
@@ -42,8 +47,15 @@ xcapa capa VSS cap_cmim w=61.1u l=61.1u   ; 5.6 pF, top plate on the ramp
 xcapb capb VSS cap_cmim w=61.1u l=61.1u   ; 5.6 pF
 
 * COMPARATORS
-xcompa VDD VSS capa VREF reset PB NB comparator
-xcompb VDD VSS capb VREF set PB NB comparator
+xcompa VDD VSS capa VREF reset ena PB NB comparator
+xcompb VDD VSS capb VREF set enb PB NB comparator
+
+* Each comparator is stopped by the NOR output that completes the latch's hold after its
+* own trip (A by qlatch, B by Q), so that it keeps its trip level until the latch holds.
+* With VREF late both NOR outputs are low and both comparators stay on.
+* ENABLES
+xena qlatch ena VDD VSS enable_inverter
+xenb Q enb VDD VSS enable_inverter
 
 * LATCH
 xnorq reset qlatch Q VDD VSS latch_nor
