@@ -145,7 +145,7 @@ if settled > 0
 
       * The copy must trip with A, or it reads another state.
       * FIGURES
-      if pulses = 4 & complete > 0 & tenanext > tenarise & copytrip > half & idle > 0 & active > 0
+      if pulses = 4 & complete > 0 & tenanext > tenarise & copytrip > lo & idle > 0 & active > 0
         let pulse_ns = 1e9 * least
         let idle_out_mv = 1e3 * max(reseta, setb)
         let idle_na = 1e9 * idle

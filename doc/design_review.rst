@@ -147,8 +147,8 @@ The last column names the bench, row or test of this project that now covers the
    * - H1
      - Turning the idle comparator off by its own trip can lock the oscillator.
      - serious
-     - A is stopped by qlatch and B by Q, the NOR output that completes the latch's hold after that comparator's own trip. With VREF late both NOR outputs are low and both comparators stay on.
-     - Bench comparator_idle (least pulse at the latch inputs, exactly one pulse on each input a period); rows startup_late_reference and the start-up row at every corner.
+     - A is stopped by qlatch and B by Q, the NOR output that completes the latch's hold after that comparator's own trip. Open at fast_hot with VREF late: with VREF at 0 V each comparator trips as it wakes and the latch toggles at several MHz, and the late_vref bench did not finish (design notes).
+     - Bench comparator_idle (least pulse at the latch inputs, exactly one pulse on each input a period); row startup_late_reference, met at typ and slow_cold, no figure at fast_hot.
    * - H2
      - A circuit fault whose build redraws only the core leaves an extracted macro stale.
      - serious
