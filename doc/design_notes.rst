@@ -450,7 +450,7 @@ Comparator, oscillator and buffer
 - **Oscillator locked up when VREF came after VDD.** The first latch drove capacitor A's switches from one NOR output and B's from the other. With VREF at 0 V both comparators stay high, both NOR outputs go low and both capacitors charge to VDD, where they stay once VREF arrives. Both capacitors' switches now hang on Q and its inverse, so one capacitor is always held in reset (bench late_vref, project row startup_late_reference).
 - **The leakage bench let one leak cancel another.** It held the charging capacitor with its own steering switch off, so ICHG had no path, the steering switch leaked inward and the reset switch outward. The bench now holds the operating state of one half period (A's steering switch on, B at 0 V with its steering switch off) and adds the magnitudes of the off reset and off steering leakages. At typ: reset 10.9 pA, steering 16.4 pA, 0.0101% of ICHG (bench leakage).
 - **Whole-circuit transients stopped with "timestep too small" at a random comparator edge.** About one edge in thirty failed at typ, in the block bench and in every whole-circuit bench, always while a comparator's first stage passed through balance and its gain node fell. The step had grown to its 20 ns limit on the slow ramp, and the latch and comparator nodes, which hold about 1e-16 C, were invisible to the step control at the default charge tolerance of 1e-14 C, so an edge landed inside one step and Newton never recovered. Raising itl4, gmin or xmu, maxord = 2, a decoupling capacitor on VDD, small capacitors on the reset string, a smaller cross pair in the comparator, trapezoidal integration (which also put a 2 ns glitch on Q) and rshunt did not help; 20 fF on the comparator gain node did, but tripled the dead time to 0.46%. The fix is chgtol = 1e-16 in the simulator options: 16 of 16 block runs (bench osc_block, 300 us, VREF stepped by 0.1 mV) finished, against 4 failures in 10 before, and so did 8 of 8 whole-circuit runs (bench osc, 600 us, with rshunt = 1e12 still set), for about 1.2 times the run time. rshunt was then dropped, since the block runs did not need it.
-- **Idle comparator.** Both comparator tails ran all the time, about 0.74 uA each at typ, while the comparator on the capacitor in reset has nothing to decide for a whole half period. Each comparator now has an enable (EN). A switch in series with the tail's drain (xswitch, 0.3 by 0.13 um) opens the tail. The tail's gate stays on NB, so that NB, which also biases the converter's cascode, is not stepped every half period. At the same time three minimum PMOS holds pull left, right and stage to VDD, so that the comparator's own output inverter gives OUT low and no node floats. The holds turn on at EN below VDD minus a PMOS threshold, before the switch opens at an NMOS threshold. Comparator A is stopped by qlatch and B by Q, each through a minimum inverter (xena, xenb). That output is the one that completes the latch's hold after that comparator's own trip, so a comparator keeps its trip level until the latch holds. Its trip pulse then ends within 2 ns at the three corners. With both NOR outputs low both comparators stay on, but with VREF late that state is no longer reached (last entry of this group). The comparator that wakes has its capacitor at 0 V, so it wakes with OUT low. The tail switch drops 5.2 mV at ss, -30 C and 1.08 V, where the tail device keeps 254 mV of Vds against a saturation voltage of 95 mV (operating point with both inputs at VREF). The bench comparator_idle runs the oscillator on ideal bias lines and reads A's supply current from a copy of A fed with A's ramp and enable on a metered supply.
+- **Idle comparator (G2, H1, K4).** Both comparator tails ran all the time, about 0.74 uA each at typ, while the comparator on the capacitor in reset has nothing to decide for a whole half period. Each comparator now has an enable (EN). A switch in series with the tail's drain (xswitch, 0.3 by 0.13 um) opens the tail. The tail's gate stays on NB, so that NB, which also biases the converter's cascode, is not stepped every half period. At the same time three minimum PMOS holds pull left, right and stage to VDD, so that the comparator's own output inverter gives OUT low and no node floats. The holds turn on at EN below VDD minus a PMOS threshold, before the switch opens at an NMOS threshold. Comparator A is stopped by qlatch and B by Q, the NOR output that completes the latch's hold after that comparator's own trip, and only once the comparator's own output has fallen again after its capacitor's reset (a NAND of that NOR output and the inverted comparator output, xena and xenb). A comparator therefore never loses its tail while tripped, and the holds never fight a high output. The comparator that wakes has its capacitor at 0 V, so it wakes with OUT low. The tail switch drops 5.2 mV at ss, -30 C and 1.08 V, where the tail device keeps 254 mV of Vds against a saturation voltage of 95 mV (operating point with both inputs at VREF). The bench comparator_idle runs the oscillator on ideal bias lines and reads A's supply current from a copy of A fed with A's ramp and enable on a metered supply. The pulse at a latch input now lasts until the capacitor is reset below VREF, as it did before the enables.
 
   .. list-table::
      :header-rows: 1
@@ -461,19 +461,19 @@ Comparator, oscillator and buffer
        - fast_hot
        - Bench
      * - Least pulse at the latch inputs (ns)
-       - 0.82
-       - 1.77
-       - 0.57
+       - 1.21
+       - 23.2
+       - 0.71
        - comparator_idle
      * - Idle comparator's output, highest level while idle (mV)
-       - 2.6
-       - 1.6
-       - 0.05
+       - 2.5
+       - 2.3
+       - 5.1
        - comparator_idle
      * - Idle comparator's mean supply current (nA)
-       - 0.62
-       - 0.16
-       - 5.9
+       - 0.31
+       - 0.31
+       - 5.5
        - comparator_idle
      * - Running comparator's mean supply current (uA)
        - 0.74
@@ -483,33 +483,28 @@ Comparator, oscillator and buffer
      * - Supply power (uW), before and after
        - 4.63, 3.77
        - 2.36 (after only)
-       - 8.38, 6.74
+       - 8.38, 6.76
        - osc
      * - Frequency (kHz), before and after
-       - 30.000, 29.985
+       - 30.000, 29.973
        - 20.24, 20.228
-       - 49.398, 49.355
+       - 49.398, 49.501
        - osc
      * - Dead time (% of period), before and after
-       - 0.278, 0.317
-       - 0.252, 0.282
-       - 0.295, 0.368
+       - 0.278, 0.319
+       - 0.252, 0.284
+       - 0.295, 0.371
        - osc
-     * - Start-up from the supply ramp (us), before and after
-       - 78.0, 78.1
-       - 113.2, 113.2
-       - 70.6, 70.7
-       - startup
      * - Start-up with VREF 200 us late (us), before and after
-       - 64.3, 50.8
-       - 98.1, 73.1
-       - 30.5, none (time-out)
+       - 64.3, 64.0
+       - 98.1, 97.9
+       - 30.5, 50.4
        - late_vref
 
-  The before figures at typ and fast_hot for osc are runs of the unchanged netlist, and the other before figures are those of the last CI run. The comparator's delay grew by 6.5 ns at typ and 7.5 ns at fast_hot, mostly from the longer output PMOS (next entry) and the holds' drains on left, right and stage, and the dead time with it. The model bench was not run after this change.
+  The before figures at typ and fast_hot for osc are runs of the unchanged netlist, and the other before figures are those of the last CI run. All after figures are runs with the extracted core of the converter within range. The comparator's delay grew by about 6.5 ns at typ and 7.5 ns at fast_hot, mostly from the longer output PMOS (next entry) and the holds' drains on left, right and stage, and the dead time with it. The whole-circuit figures of the CI run are in the README.
 - **The idle comparator leaked 30 nA at fast_hot.** With stage held at VDD, xsink (0.3 by 0.5 um, gate on the mirror node at 4 mV) had the whole supply across it and leaked 21 nA, and the output PMOS, 0.3 by 0.13 um and off, leaked 5.4 nA. A running comparator below its trip level holds these devices in the same state. A switch on EN between stage and xsink's drain (xsinkswitch) stacks xsink off while idle, and xoutp is now 0.3 by 0.3 um, which leaks 1.07 nA off at ff, 125 C and 1.32 V against 5.39 nA at 0.13 um. The idle current went from 30.4 to 11.1 and then 5.9 nA (bench comparator_idle at fast_hot). The drain-side switch does not degenerate xsink, so the mirror stays matched.
 - **Sub-nanosecond times from meas.** In a control block ngspice's meas hands back its result with seven significant digits, so a time near 280 us is kept to 0.1 ns. A pulse width taken as the difference of two such times read 0.8 ns exactly, and a window started at a rounded fall time took in a point of the pulse. The bench reads each width with one trig and targ measure, and starts its windows 1 to 2 ns after a rounded edge.
-- **Late VREF at fast_hot: the oscillator runs at several MHz until VREF arrives (open).** The late_vref bench at fast_hot did not finish within signoff's 30 minutes, while typ and slow_cold gave 50.8 and 73.1 us. With VREF at 0 V a comparator trips as soon as it wakes, because xsink, off with the supply across it, leaks about 21 nA at ff and 125 C and outweighs everything that holds stage high. The trip then stops that comparator and wakes the other, which trips at once too. Before, both comparators ran, the one on the reset capacitor stayed high, and the latch sat with both NOR outputs low until VREF came. A block run at fast_hot with VREF held at 0 V for 40 us (the comparator_idle deck with its VREF source changed) gave 86 rising edges of Q every 10 us, with both capacitors swinging only 13 to 17 mV, and after VREF had risen (40 to 50 us) rising edges at 50.6 and 71.6 us, the regular 21 us period. So the oscillator still starts once VREF arrives, but the whole-circuit bench could not be run to its figure, and OUT is no longer quiet before VREF. Not fixed yet.
+- **Late VREF at fast_hot: the oscillator ran at several MHz until VREF arrived.** In the first cut each comparator was stopped by its latch output alone. The late_vref bench at fast_hot did not finish within signoff's 30 minutes, while typ and slow_cold gave 50.8 and 73.1 us. With VREF at 0 V a capacitor's ramp is above VREF at once, so a comparator trips as soon as it wakes, the trip stops it and wakes the other, which trips at once too. A block run at fast_hot with VREF held at 0 V for 40 us gave 86 rising edges of Q every 10 us, with both capacitors swinging only 13 to 17 mV. Before the enables, the comparator on the reset capacitor stayed high (at 0 V on both inputs xsink's leakage pulls stage low), and the latch sat with both NOR outputs low until VREF came. A pull-up of one PB unit on stage, which makes the trip need the ramp near an NMOS threshold, raised the dead time at typ from 0.317 to 0.404% and was not kept. The enable now also waits for the comparator's own output to fall (previous entry), so the comparator on the reset capacitor stays on and high while VREF is missing, and both NOR outputs go low as before. The late_vref run at fast_hot then gives OUT no edge before VREF and five edges during the first microsecond of VREF's 10 us ramp, while it is under 80 mV, and regular periods from 210.4 us (50.4 us to within 1%).
 
 Whole circuit
 -------------

@@ -6,7 +6,7 @@ R1 to R10 were worked through by hand calculation or a short device sweep. R11 a
 F1 to F6 come from a review of the first whole-circuit runs at the process corners. Each was rerun on the circuit as it now stands, with the benches named in its row.
 G1 to G7 come from a review of the drawn core, the model and the datasheet, and H1 to H5 from a review by reading of the next two pieces of work.
 C1 to C4 and D1 to D6 come from two one-reviewer reviews of proposed PTAT cells, each reviewer given only the specification and the cell's netlist, who checked findings with runs of their own.
-J1 to J3 come from runs of the pair and the converter's devices within the model card's range, and K1 to K5 from a review by reading of the plan to rebuild the stack within that range. J3 belongs with the converter and is not done yet.
+J1 to J3 come from runs of the pair and the converter's devices within the model card's range, and K1 to K5 from a review by reading of the plan to rebuild the stack within that range. J3 and K4 were taken up with the converter and the comparators.
 L1 to L13 come from a one-reviewer review of the cell now built, by reading alone, the reviewer given only the specification and the cell's netlist. Each was then checked against the runs named in its row.
 The last column names the bench, row or test of this project that now covers the case, or says plainly that nothing covers it yet.
 
@@ -117,8 +117,8 @@ The last column names the bench, row or test of this project that now covers the
    * - G2
      - The two comparator tails take 1.68 uW of 4.44 uW, both always on.
      - moderate
-     - The comparator on the capacitor in reset is turned off by a switch in series with its tail, whose gate stays on NB, and its internal nodes are held (idle comparator entry of the design notes). Power went from 4.63 to 3.77 uW at typ and from 8.38 to 6.74 uW at fast_hot (bench osc). The idle comparator draws 0.62, 0.16 and 5.9 nA at typ, slow_cold and fast_hot.
-     - Row power (bench osc); bench comparator_idle at typ, slow_cold and fast_hot, with no row of its own.
+     - The comparator on the capacitor in reset is turned off by a switch in series with its tail, whose gate stays on NB, and its internal nodes are held (idle comparator entry of the design notes). Power went from 4.63 to 3.77 uW at typ and from 8.38 to 6.76 uW at fast_hot (bench osc). The idle comparator draws 0.31, 0.31 and 5.5 nA at typ, slow_cold and fast_hot.
+     - Row power (bench osc); project row idle_comparator_current (bench comparator_idle) at every corner.
    * - G3
      - The loop bench reads 10.5 dB of loop gain at slow_cold and 125 C while the static error there needs about 45 dB.
      - moderate
@@ -147,8 +147,8 @@ The last column names the bench, row or test of this project that now covers the
    * - H1
      - Turning the idle comparator off by its own trip can lock the oscillator.
      - serious
-     - A is stopped by qlatch and B by Q, the NOR output that completes the latch's hold after that comparator's own trip. Open at fast_hot with VREF late: with VREF at 0 V each comparator trips as it wakes and the latch toggles at several MHz, and the late_vref bench did not finish (design notes).
-     - Bench comparator_idle (least pulse at the latch inputs, exactly one pulse on each input a period); row startup_late_reference, met at typ and slow_cold, no figure at fast_hot.
+     - A is stopped by qlatch and B by Q, the NOR output that completes the latch's hold after that comparator's own trip, and only once its own output has fallen again after its capacitor's reset. A first cut without that second condition toggled the latch at several MHz at fast_hot while VREF was missing (design notes). With it, both comparators stay on and high while VREF is missing, as before the enables.
+     - Bench comparator_idle (least pulse at the latch inputs, exactly one pulse on each input a period); row startup_late_reference (bench late_vref) and the start-up row at every corner.
    * - H2
      - A circuit fault whose build redraws only the core leaves an extracted macro stale.
      - serious
@@ -252,8 +252,8 @@ The last column names the bench, row or test of this project that now covers the
    * - K4
      - A latch-driven hold on an idle comparator's output fights the comparator's output inverter, whose input stays where the trip left it, on the order of 50 uA; and at ff and 125 C a floating internal node drifts to mid-rail within a half period.
      - serious
-     - No hold sits on OUT. Latch-driven PMOS holds pull left, right and stage to VDD, so that the comparator's own output inverter gives OUT low, and they turn on before the tail switch opens.
-     - Bench comparator_idle (the idle comparator's highest output level over its idle half period at typ, slow_cold and fast_hot).
+     - No hold sits on OUT. Latch-driven PMOS holds pull left, right and stage to VDD, so that the comparator's own output inverter gives OUT low, and they turn on before the tail switch opens and only after the output has fallen by itself.
+     - Project row idle_comparator_current (bench comparator_idle, which also prints the idle comparator's highest output level over its idle half period) at every corner.
    * - K5
      - A leakage balance on MID does not carry into the stack, because MID sees another reverse bias than the K side and moves with the NMOS threshold at sf and fs.
      - serious

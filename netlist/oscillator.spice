@@ -36,9 +36,16 @@ xn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends latch_inverter
 
 .subckt enable_inverter A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; four small gates to drive
+xp Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; drives one NAND input
 xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum width
 .ends enable_inverter
+
+.subckt enable_nand A B Y VDD VSS
+xpa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; as the inverter's PMOS
+xpb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; as xpa
+xna Y A mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; series pair, twice the inverter's width
+xnb mid B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; as xna
+.ends enable_nand
 
 .subckt oscillator VDD VSS ICHG VREF PB NB Q
 
@@ -51,11 +58,15 @@ xcompa VDD VSS capa VREF reset ena PB NB comparator
 xcompb VDD VSS capb VREF set enb PB NB comparator
 
 * Each comparator is stopped by the NOR output that completes the latch's hold after its
-* own trip (A by qlatch, B by Q), so that it keeps its trip level until the latch holds.
-* With VREF late both NOR outputs are low and both comparators stay on.
+* own trip (A by qlatch, B by Q), and only once its own output has fallen again after its
+* capacitor's reset, so that it never loses its tail while tripped. With VREF late a
+* comparator on a capacitor in reset stays tripped, both NOR outputs go low and both
+* comparators stay on, as without the enables.
 * ENABLES
-xena qlatch ena VDD VSS enable_inverter
-xenb Q enb VDD VSS enable_inverter
+xresetbar reset resetbar VDD VSS enable_inverter
+xena qlatch resetbar ena VDD VSS enable_nand
+xsetbar set setbar VDD VSS enable_inverter
+xenb Q setbar enb VDD VSS enable_nand
 
 * LATCH
 xnorq reset qlatch Q VDD VSS latch_nor
