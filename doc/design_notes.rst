@@ -129,7 +129,7 @@ Bias and PTAT stack
 
   Over the five processes and both supplies the bottom cell spans +3.04 to +3.24% at 125 C (0.20%) and the top cell +2.46 to +2.73% (0.27%), with the supply moving either by 0.04% at most, and every K side keeps 5.0 to 8.0 kT/q of Vsd at 125 C, against the 2.2 kT/q of the diode-connected K device in range. The bottom cell departs more than the top one at 125 C because its mirror sits at lower drain voltages. The spread over process is what stays in the stack, and the mean goes into the fixed correction. (bench cell in ``make crossings``, corners cell_tt_low to cell_fs_high, each of which runs -30, 27 and 125 C.)
 
-- **The stack with the new cell.** VP(125 C)/VP(27 C) departs from PTAT by +2.72, +2.89 and +2.60% at typ, slow_cold and fast_hot (bench stack_slope, one run at each corner), a spread of 0.29%, within the 0.3% asked of this cell but above the 0.2% aimed for, against +2.78, +3.05 and +2.37% (0.68%) for the cell of 36 um single fingers and +1.89, +2.58 and -0.86% (3.44%) for that cell drawn in 9 um fingers. At the seven crossings of ``make crossings`` it gives +2.59 to +2.86% (0.27%; sf and fs at 125 C +2.67 and +2.80%), and the ten points together span +2.59 to +2.89%, 0.303%, at the edge of the 0.3% band and above it in the third digit. ff departs least and ss most, as in the lone cells.
+- **The stack with the new cell.** VP(125 C)/VP(27 C) departs from PTAT by +2.72, +2.89 and +2.60% at typ, slow_cold and fast_hot (bench stack_slope, one run at each corner), a spread of 0.29%, within the 0.3% asked of this cell but above the 0.2% aimed for, against +2.78, +3.05 and +2.37% (0.68%) for the cell of 36 um single fingers and +1.89, +2.58 and -0.86% (3.44%) for that cell drawn in 9 um fingers. At the seven crossings of ``make crossings`` it gives +2.59 to +2.86% (0.27%; sf and fs at 125 C +2.67 and +2.80%), and the ten points together span +2.59 to +2.89%, 0.303%, at the edge of the 0.3% band and above it in the third digit. ff departs least and ss most, as in the lone cells. With the converter within range the three corners give +2.72, +2.88 and +2.60% and the ten points +2.58 to +2.88%, 0.301% (benches stack_slope and ``make crossings``).
 
 - **The bottom cell's headroom (K1).** A flat 0.1 V shift of the K drains would have left the bottom cell's mirror about -80 mV at slow_cold, where it had 19.8 mV. With the ratio shift the pedestal resistor went from 0.61 to 0.94 MOhm, so that PED is 0.158 V at -30 C and 0.267 V at 125 C at typ. stack_headroom reads 25.3 mV at slow_cold, and the project row stack_margin_ends is met at every corner (least 7.9 mV, fast_hot at 125 C, on the top cell), so its three recorded attempts (pedestal at 0.2 V, wider mirror sections, the mirror sections' lengths, whose best was -33.6 mV) and the row's out_of_reach were removed.
 
@@ -256,20 +256,20 @@ Bias and PTAT stack
      * - OTA input pair
        - 0.053
        - 0.097
-     * - OTA NMOS mirror
-       - 0.095
-       - 0.185
-     * - copy
-       - 0.086
-       - 0.153
+     * - OTA NMOS mirror, before and after the converter within range
+       - 0.095, 0.050
+       - 0.185, 0.097
+     * - copy, before and after the converter within range
+       - 0.086, 0.075
+       - 0.153, 0.132
      * - every current-factor term together
        - under 0.002
        - under 0.004
-     * - 3 sigma, root sum of squares
-       - 0.68
-       - 1.24
+     * - 3 sigma, root sum of squares, before and after
+       - 0.68, 0.62
+       - 1.24, 1.12
 
-  A threshold offset between a shift's source and its sink leaves their difference flowing into KD and so into the K side, and the same holds for the lift on the unit side; that term is new with this cell and is as large as the cell mirror's. The 50 locked samples of the extracted core give -0.75 to 0.74 C at -30 C and -1.19 to 1.15 C at 125 C (mean and 3 sigma, bench mismatch in CI), within the 1.5 C limit. The 1.05 C aim at 125 C is not reached. The cell mirror, the shift and lift and the OTA mirror are the terms to grow for it, each by its area.
+  A threshold offset between a shift's source and its sink leaves their difference flowing into KD and so into the K side, and the same holds for the lift on the unit side; that term is new with this cell and is as large as the cell mirror's. The 50 locked samples of the extracted core give -0.75 to 0.74 C at -30 C and -1.19 to 1.15 C at 125 C (mean and 3 sigma, bench mismatch in CI), within the 1.5 C limit. With the converter's chains of the J3 entry of the converter section the locked samples give -0.72 to 0.67 C at -30 C and -1.06 to 1.18 C at 125 C (bench mismatch in CI). The 1.05 C aim at 125 C is not reached. The cell mirror and the shift and lift are now the terms to grow for it, each by its area.
 - **Supply power of 4.92 uW with the larger tails** (bench osc at typ), too close to the 5 uW limit. The comparator tails went from 18 to 14 bias units, which gives 4.44 uW, with dead time 0.278% at typ and 0.296% at fast_hot. With the cell now built the power is 4.63 uW at typ (bench osc in CI), 0.19 uW above the cell it replaces; the next step on power is the idle comparator.
 - **Stack bench overstated the bottom cell's margin at -30 C.** It held PED at 0.1 V, but the converter's pedestal follows ICHG, 84 mV at slow_cold and 143 mV at fast_hot. The stack bench now runs the stack on the converter, and the pedestal resistor is 1.2 times larger (0.61 MOhm), so that PED is 0.10 V at slow_cold. The drain-end section of each mirror side is now 5 um long instead of 10 um, so the sections below it work in their linear region and leave the bottom cell's OUT side more room. The locked row stack_headroom (slow_cold, -30 C) then read 19.8 mV, and reads 25.3 mV with the cell now built (bench stack, in CI).
 - **Saturation margin at 125 C was short with the cell of 36 um single fingers.** The project row stack_margin_ends asks for 4 kT/q (137 mV at 125 C) over the overdrive on every stack device at -30 and 125 C at every corner. The top cell's diode section (x4.xmna1), whose Vds was its own Vgs, had -1.3 mV at typ and -33.6 mV at fast_hot. A pedestal held at 0.2 V (-16, +14 and -45 mV at typ, slow_cold and fast_hot, with the slope spread at 0.74%), wider mirror sections (6 um, -29, -6 and -51 mV, spread 1.6%) and a sweep of the mirror's section lengths did not close it, because every change that gave the diode more Vgs widened the hot-end spread. The lift of the cell now built gives that section its Vgs plus about 2 kT/q, and the row is met (K1 entry).
@@ -319,7 +319,7 @@ Voltage-to-current converter
 
   The bias units of the tails barely matter, because a cell's voltage does not depend on its current in weak inversion. The 50 fixed-seed samples of the extracted core then gave a 3-sigma spread of 0.77 C at -30 C and 1.30 C at 125 C (bench mismatch at typ). The model bench now computes this table from the kit's coefficients and the devices' own operating points at every corner (system model section). Its current-factor and size terms stay under 0.003 C at 1 sigma, so the rest is the uncertainty of a 3-sigma figure from 50 samples, about 10%. The cell mirror and the OTA mirror are the next terms to grow if the 1.05 C aim is wanted. A longer OTA mirror brings back the pole-zero doublet of the phase margin entry below, and a larger cell mirror widens the stack's hot-end spread.
 - **Long converter devices lie outside the model card's range.** The OTA mirror (1 um by 50 um a side), the copy halves (4 um by 40 um) and the cascode bias diode (1 um by 100 um) are longer than the model card's 10 um. We made each a series chain of sections of the same width, at most 10 um long, with the same total length, drawn as one multi-gate device with its inner diffusions left unwired (DRC and LVS clean, 171 devices). On the schematic at typ, slow_cold and fast_hot ICHG moved by -0.03, +0.02 and -0.11%, the phase margin from 70.1, 72.7 and 67.3 to 70.7, 73.2 and 68.5 degrees, the supply shift by under 0.005 C and the frequency by under 0.11% (benches core, loop, supply and osc with a copy of signoff/fratick.toml without the core's layout). But every section takes a mismatch draw of its own, and a chain's drain-end section carries the largest share of its threshold mismatch (41% of a copy chain's), so the 50 locked samples of the extracted core gave -0.96 to 0.97 C at -30 C and -1.66 to 1.62 C at 125 C (mean and 3 sigma, bench mismatch), against -0.71 to 0.83 and -1.41 to 1.20 C with the long devices. mismatch_hot would have failed, so the long devices were put back, and they stand under model_range in signoff/pending, now 20 um by 40 um in two fingers for the copy halves. The PTAT pair left that item with the cell now built. The model's own estimate moved only from 1.22 to 1.25 C at 125 C, so the locked draw also reads high.
-- **The converter within the model card's range (J3).** Every converter device is now a finger of at most 10 um by 10 um. Each OTA mirror side is a chain of ten 2 um by 10 um sections (2 um by 100 um in all, four times the area of the 1 um by 50 um device, at the same W/L), drawn as two five-gate devices a side in a cross-coupled quad. Each copy side is a chain of four 80 um by 10 um sections of eight fingers (80 um by 40 um in all, twice the width of before), and the cascode bias diode is a chain of ten 1 um by 10 um sections. The extra area goes where the drain-end share of a chain sits. The model's estimate at typ (the contribution table of the G5 entry, bench model) gives the OTA mirror 0.097 C and the copy 0.132 C at 125 C at 1 sigma, against 0.185 and 0.153 C with the long devices, and 1.12 C at 3 sigma in all against 1.24 C. The wider mirror moves its pole-zero doublet below the loop's crossover, so the unity gain falls to 61 to 88 kHz and the phase margin rises to 87 to 89 degrees (next entry). ``make range`` reads 524 fingers in netlist/ and in the extracted core, none outside the range, and the list of known misses is empty. The locked draw is in the whole circuit section.
+- **The converter within the model card's range (J3).** Every converter device is now a finger of at most 10 um by 10 um. Each OTA mirror side is a chain of ten 2 um by 10 um sections (2 um by 100 um in all, four times the area of the 1 um by 50 um device, at the same W/L), drawn as two five-gate devices a side in a cross-coupled quad. Each copy side is a chain of four 80 um by 10 um sections of eight fingers (80 um by 40 um in all, twice the width of before), and the cascode bias diode is a chain of ten 1 um by 10 um sections. The extra area goes where the drain-end share of a chain sits. The model's estimate at typ (the contribution table of the G5 entry, bench model) gives the OTA mirror 0.097 C and the copy 0.132 C at 125 C at 1 sigma, against 0.185 and 0.153 C with the long devices, and 1.12 C at 3 sigma in all against 1.24 C. The wider mirror moves its pole-zero doublet below the loop's crossover, so the unity gain falls to 61 to 88 kHz and the phase margin rises to 87 to 89 degrees (next entry). ``make range`` reads 524 fingers in netlist/ and in the extracted core, none outside the range, and the list of known misses is empty. The locked draw is in the G5 entry of the stack section.
 - **Loop gain of 20.5 dB at slow process and 125 C (G3, K2).** The loop bench read 20.5 dB at 10 Hz at slow_cold with ``--at temp=125`` (10.5 dB with the cell of 36 um single fingers), against 34.3 dB at typ and 40.1 dB at fast_hot at 125 C and 51 to 53 dB at -30 C. The operating points showed the OTA's output device (xinn) with 0.12 V of drain room and a gm/gds of 26 there. Its source sits one pair Vsg above VP and its drain one pass-device Vgs above TOP, so its Vds is the pair's Vsg less the pass device's Vgs, which the pedestal does not move. A second method confirmed the reading. bench loop_step closes the loop, steps 40 nA into TOP at 250 us and compares the shift of V(TOP) - VP with that of a copy of the output stage whose gate is held from just before the step. The ratio of the two, less one, is the loop gain at DC times 1/(1 - Rped/(R + Rped)), about 4.6 dB above the broken loop's figure, because the pedestal's path through the stack to INP is positive feedback that the broken loop includes. On the circuit before the fix (same bench on the netlists of that time) the closed loop moved 298 uV against 6.99 mV open at slow_cold and 125 C, 27 dB, against 20.5 + 4.6 dB from the broken loop. At typ and fast_hot at 125 C and at -30 C the two methods agreed within 1.5 dB. So the circuit was at fault, not the bench. The pass device went from 10 um to 80 um wide in eight fingers, which lowers its Vgs by about 90 mV at 125 C, and the wider copy of the J3 entry gives the pass device 43 mV more drain room. Both methods at -30 and 125 C at every corner (benches loop and loop_step on the schematic, 40 nA step, settling to 2% of the step off ICHG):
 
   .. list-table::
@@ -511,7 +511,7 @@ Whole circuit
 
 - **Temperature error of 7.1 C at slow_cold and -13.4 C at fast_hot**, both at 125 C, against 1.2 C at typ (bench tempco, correction fitted at typ). The oscillator was not the cause. The core alone gave ICHG(125 C)/ICHG(27 C) of 1.368 at slow_cold, 1.343 at typ and 1.293 at fast_hot, while ICHG(-30 C)/ICHG(27 C) agreed within 0.1% (bench mismatch, sample 0, at each corner). The cause was the stack's hot end (first entry of the stack section). After that fix the error is -0.38 C at slow_cold and -1.52 C at fast_hot, both at 125 C (bench tempco on the extracted core, in CI, with the correction below).
 - **The hot-end error at fast_hot stayed with the cell of 36 um single fingers.** temp_error stayed -0.17, -0.55 and -1.69 C at typ, slow_cold and fast_hot (bench tempco on the extracted core), against the 1.4 C limit with 1.0 C as the aim. The three cells tried for it (leakage balance on wide fingers, and two cells within the model's range) are in the stack section: the first leans on the model's extrapolation, the second reached 0.71 C on the schematic but 3.5 C of mismatch at 3 sigma, and the third missed the stack voltage floor. The cell now built closed it (next entry).
-- **The error with the cell within the model card's range.** temp_error is -0.25, -0.79 and +0.24 C at typ, slow_cold and fast_hot (bench tempco on the extracted core in CI, with the correction refitted by ``make correction``), against -0.17, -0.55 and -1.69 C with the cell of 36 um single fingers. The worst point moved from fast 125 C to slow 125 C (-0.79 C), and the largest error at -30 C is +0.24 C at fast_hot. The model's record in 5 C steps gives at most -0.20, -0.68 and +0.37 C (bench model). Both are within the 1.4 C that the stack's work aimed for and the 1.0 C goal.
+- **The error with the cell within the model card's range.** temp_error is -0.25, -0.79 and +0.24 C at typ, slow_cold and fast_hot (bench tempco on the extracted core in CI, with the correction refitted by ``make correction``), against -0.17, -0.55 and -1.69 C with the cell of 36 um single fingers. The worst point moved from fast 125 C to slow 125 C (-0.79 C), and the largest error at -30 C is +0.24 C at fast_hot. The model's record in 5 C steps gives at most -0.20, -0.68 and +0.37 C (bench model). Both are within the 1.4 C that the stack's work aimed for and the 1.0 C goal. With the converter within range, the idle comparator off and the correction refitted, temp_error is -0.30, -0.54 and +0.28 C, and the model's record at most -0.25, -0.49 and +0.66 C (CI run of the README).
 - **Supply shift grew from -0.06 C to -0.30 C at 27 C** (bench supply, in CI) once the cascode bias diode was shortened to 100 um, because the copy's cascode has less drain voltage at 1.08 V. It stays within the 1.0 C limit.
 - **A quadratic correction left -0.87 C at 85 C at typ.** Once the stack was fixed, f(T)/f(27 C) lies above the PTAT line at -30 C (+0.35%) and at 125 C (+0.75%) and below it at 85 C (-0.11%), a shape that two coefficients in f/f(27 C) cannot follow. The fixed correction now has three, fitted at typ by ``make correction``, so it was exact at the four check temperatures at typ. Between them the error was not measured on transistors. The correction is now fitted to the model's record in 5 C steps (system model section). The core's ICHG correction for the mismatch rows keeps two coefficients, since that bench has two temperatures besides 27 C.
 - **One runt pulse on OUT when VREF arrives late at fast_hot.** In the late_vref run of the CI at fast_hot, OUT rises at 200.23 us, with VREF still near 14 mV, and again 0.27 us later. Regular periods of 21.09 us follow. While VREF is that low, the comparator on the capacitor in reset sits at its offset, and the latch toggles once before it settles. OUT stays low for the whole 200 us before VREF arrives, and the typ and slow_cold runs show no runt. The runt falls inside the start-up time that the row startup_late_reference measures (42.1 us). A PMIC that counts from the end of start-up never sees it. Not changed.
@@ -623,4 +623,4 @@ The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py 
 CI run time
 -----------
 
-A ``.ci/run`` of this revision on a clean clone with an empty HOME, with the machine otherwise idle, took 1514 s on 8 cores, and 1585 s in a second run after changes to the documents and the pending list alone: the specification rows of signoff/fratick.toml 1283 and 1344 s and its two circuit faults 183 and 194 s, run one after the other, and pytest, the core's drawing, rule measurement, range check and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) under a minute together. Its figures equal those of the full run of the revision before to the digits that the README and the datasheet show. signoff runs the benches side by side, one core each, in the order of the rows, and the model bench adds a second ngspice process of its own for the whole circuit. The longest single runs are the tempco bench at each corner, four temperatures of 450 us each (11 to 14 minutes), and the model bench, 3 to 5 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The check of the README's make targets is a dry run and takes under a second. The CI run time was 2129 s with the same benches at their former lengths, 1902 s before the PTAT cell within the model's range, 1170 s before the model and 549 s before the core ran from its extraction.
+A ``.ci/run`` of commit bae4cd2 on a clean clone with an empty HOME, with the machine otherwise idle, took 2194 s on 8 cores, over the 30 minutes aimed for: the specification rows of signoff/fratick.toml 1871 s and its two circuit faults 274 s, run one after the other, and pytest, the core's drawing, rule measurement, range check and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) under a minute together. signoff runs the benches side by side, one core each, in the order of the rows, and the model bench adds a second ngspice process of its own for the whole circuit. The whole-circuit runs are 20 to 30% longer than in the run before (1514 s), because the extracted core now holds 524 fingers against 403, the converter's chains add an inner node per section, and each comparator gained its enable devices and holds. The longest single runs are the tempco bench at each corner, four temperatures of 450 us each (16 to 22 minutes), and the model bench, 5 to 7 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The late-reference start (1 ms, 6 to 8 minutes) is queued behind the locked rows' benches and ends last, 1869 s into the specification rows. Its settled-period check and the start-up bench's need less than they run (settled by 300 us and 131 us at slow_cold), so they are the first runs to shorten, as the whole-circuit runs were once before, by cutting the full run's waveforms and reading them again. That was not done here. The check of the README's make targets is a dry run and takes under a second. Earlier runs took 1514 and 1585 s with the former core and comparators, 2129 s with the benches at their former lengths, 1902 s before the PTAT cell within the model's range, 1170 s before the model and 549 s before the core ran from its extraction.

@@ -132,7 +132,7 @@ The last column names the bench, row or test of this project that now covers the
    * - G5
      - mismatch_hot had 0.09 C of margin on the 50 locked samples.
      - minor
-     - Series sections for the converter's long devices took the locked samples to -1.66 to 1.62 C and were put back (design notes). With the cell now built and the wider copy the locked samples give -1.19 to 1.15 C at 125 C (bench mismatch in CI), within the 1.5 C limit but not the 1.05 C aim, and the contribution table of the new cell at -30 and 125 C is in the design notes. The shift and lift units are the stack's largest term at -30 C.
+     - Series sections for the converter's long devices took the locked samples to -1.66 to 1.62 C and were put back (design notes). With the cell now built and the converter's chains (J3) the locked samples give -1.06 to 1.18 C at 125 C (bench mismatch in CI), within the 1.5 C limit but not the 1.05 C aim, and the contribution table of the new cell at -30 and 125 C is in the design notes. The shift and lift units are the stack's largest term at -30 C.
      - Row mismatch_hot (bench mismatch, 50 samples); the model's mismatch terms in the design notes.
    * - G6
      - model/ holds the system model and the benches' post-processing side by side.

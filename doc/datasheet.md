@@ -1,8 +1,8 @@
 # Fratick datasheet
 
-Fratick is a temperature-to-frequency sensor macro for the thermal-monitor channel of power-management chips on IHP SG13G2. OUT is a square wave whose frequency is proportional to absolute temperature, 30.00 kHz at 27 C and about 100 Hz/K at typical, and the macro draws 4.63 uW at 1.2 V. The PMIC times OUT against its 10 MHz clock over about 1 ms, applies one fixed curvature correction and trims the gain at 27 C.
+Fratick is a temperature-to-frequency sensor macro for the thermal-monitor channel of power-management chips on IHP SG13G2. OUT is a square wave whose frequency is proportional to absolute temperature, 29.97 kHz at 27 C and about 100 Hz/K at typical, and the macro draws 3.77 uW at 1.2 V. The PMIC times OUT against its 10 MHz clock over about 1 ms, applies one fixed curvature correction and trims the gain at 27 C.
 
-Four stacked subthreshold PTAT cells (K = 8) give VP = N eta (k/q) T ln K, about 268 mV at 27 C. In each cell the K devices drain into a node held about 3 kT/q below OUT by an rppd resistor and a bias current of its own, so that the pair stays saturated at the hot end. An OTA forces VP across an rppd resistor, and a cascoded PMOS copy of that current (ICHG, 203 nA at 27 C) charges one of two 5.6 pF MIM capacitors in turn. A comparator on each capacitor trips at VREF and flips a latch, which resets that capacitor and steers ICHG to the other. Only sg13_lv MOS devices, rppd resistors and cap_cmim capacitors are used.
+Four stacked subthreshold PTAT cells (K = 8) give VP = N eta (k/q) T ln K, about 268 mV at 27 C. In each cell the K devices drain into a node held about 3 kT/q below OUT by an rppd resistor and a bias current of its own, so that the pair stays saturated at the hot end. An OTA forces VP across an rppd resistor, and a cascoded PMOS copy of that current (ICHG, 203 nA at 27 C) charges one of two 5.6 pF MIM capacitors in turn. A comparator on each capacitor trips at VREF and flips a latch, which resets that capacitor and steers ICHG to the other. The comparator on the capacitor in reset is switched off until its capacitor's turn comes. Only sg13_lv MOS devices, rppd resistors and cap_cmim capacitors are used.
 
 ## Ports
 
@@ -31,39 +31,42 @@ The PMIC divides each count by the one at 27 C of the same part, x = f(T) / f(27
 
     T = 300.15 K x (1 + c1 (x - 1) + c2 (x - 1)^2 + c3 (x - 1)^3)
 
-with c1 = 0.038035, c2 = -0.041699 and c3 = -0.400380 (model/correction.json). The coefficients are a least-squares fit to the model's frequencies in 5 C steps from -30 to 125 C at typical, made by `make correction`.
+with c1 = 0.039105, c2 = -0.044397 and c3 = -0.463468 (model/correction.json). The coefficients are a least-squares fit to the model's frequencies in 5 C steps from -30 to 125 C at typical, made by `make correction`.
 
 ## Results
 
-All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` of this revision on a clean clone with an empty HOME (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). Transistor figures run the core (bias, PTAT stack and converter) from its extracted layout wherever a bench holds it whole, and the comparators, oscillator and buffer from their schematics. Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
+All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit bae4cd2, whose circuits, benches and configurations this revision keeps unchanged (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). Transistor figures run the core (bias, PTAT stack and converter) from its extracted layout wherever a bench holds it whole, and the comparators, oscillator and buffer from their schematics. Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
 
 | Figure | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Supply power (uW) | at most 5 | 4.63 | | | transistors |
-| Frequency at 27 C (kHz) | 28.5 to 31.5 | 30.00 | | | transistors |
-| Frequency at the corner (kHz) | 15 to 60 | 30.00 | 20.24 | 49.40 | transistors |
-| Error after correction and trim, -30, 27, 85, 125 C (C) | within 2.0 | -0.25 | -0.79 | +0.24 | transistors |
-| Error after correction and trim, -30 to 125 C in 5 C steps (C) | | -0.20 | -0.68 | +0.37 | model |
-| Reading shift over 1.08 to 1.32 V at 27 C (C) | at most 1.0 | -0.35 | -0.38 | -0.35 | transistors |
-| Mismatch at -30 C, mean and 3 sigma of 50 samples (C) | within 1.5 | -0.75 to 0.74 | | | transistors, extracted core |
-| Mismatch at 125 C, mean and 3 sigma of 50 samples (C) | within 1.5 | -1.19 to 1.15 | | | transistors, extracted core |
-| Mismatch at -30 C, 3 sigma (C) | | 0.68 | 0.71 | 0.64 | model |
-| Mismatch at 125 C, 3 sigma (C) | | 1.24 | 1.29 | 1.19 | model |
-| Start-up from a 10 us supply ramp (us) | at most 500 | 78.0 | 113.2 | 70.6 | transistors |
-| Start-up with VREF 200 us after VDD (us) | at most 500 | 64.3 | 98.1 | 30.5 | transistors |
-| Model against transistors at 27 C (%) | within 2 | -0.007 | -0.224 | 0.187 | model and transistors |
-| Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | 0.022 | 0.019 | 0.026 | model, noise from .noise |
+| Supply power (uW) | at most 5 | 3.77 | (2.36) | (6.76) | transistors |
+| Frequency at 27 C (kHz) | 28.5 to 31.5 | 29.97 | | | transistors |
+| Frequency at the corner (kHz) | 15 to 60 | 29.97 | 20.23 | 49.50 | transistors |
+| Error after correction and trim, -30, 27, 85, 125 C (C) | within 2.0 | -0.30 | -0.54 | +0.28 | transistors |
+| Error after correction and trim, -30 to 125 C in 5 C steps (C) | | -0.25 | -0.49 | +0.66 | model |
+| Reading shift over 1.08 to 1.32 V at 27 C (C) | at most 1.0 | -0.34 | -0.37 | -0.33 | transistors |
+| Mismatch at -30 C, mean and 3 sigma of 50 samples (C) | within 1.5 | -0.72 to 0.67 | | | transistors, extracted core |
+| Mismatch at 125 C, mean and 3 sigma of 50 samples (C) | within 1.5 | -1.06 to 1.18 | | | transistors, extracted core |
+| Mismatch at -30 C, 3 sigma (C) | | 0.62 | 0.66 | 0.59 | model |
+| Mismatch at 125 C, 3 sigma (C) | | 1.12 | 1.18 | 1.07 | model |
+| Start-up from a 10 us supply ramp (us) | at most 500 | 88.7 | 130.8 | 74.5 | transistors |
+| Start-up with VREF 200 us after VDD (us) | at most 500 | 64.0 | 97.9 | 50.4 | transistors |
+| Model against transistors at 27 C (%) | within 2 | -0.004 | -0.222 | 0.192 | model and transistors |
+| Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | 0.022 | 0.020 | 0.026 | model, noise from .noise |
 | Stack voltage at 27 C (mV) | 250 to 310 | 267.9 | | | transistors, schematic stack |
-| Stack saturation margin at -30 C (mV) | at least 0 | | 25.3 | | transistors, schematic stack |
-| Stack margin at -30 and 125 C, project row (mV) | at least 0 | 23.0, 19.5 | 25.3, 31.5 | 20.2, 7.9 | transistors, schematic stack |
-| Dead time (% of period) | at most 0.5 | 0.278 | 0.252 | 0.295 | transistors |
-| Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0099 | 0.0055 | 0.0292 | transistors |
-| OTA loop phase margin (deg) | at least 60 | 72.2 | 75.5 | 67.7 | transistors, schematic converter |
+| Stack saturation margin at -30 C (mV) | at least 0 | | 25.4 | | transistors, schematic stack |
+| Stack margin at -30 and 125 C, project row (mV) | at least 0 | 23.1, 19.9 | 25.4, 32.3 | 20.3, 8.5 | transistors, schematic stack |
+| Dead time (% of period) | at most 0.5 | 0.319 | 0.284 | 0.371 | transistors |
+| Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0099 | 0.0055 | 0.0291 | transistors |
+| OTA loop phase margin (deg) | at least 60 | 88.0 | 87.3 | 89.4 | transistors, schematic converter |
+| OTA loop phase margin at -30 and 125 C, project row (deg) | at least 60 | 87.7, 88.4 | 87.3, 88.2 | 88.1, 89.4 | transistors, schematic converter |
+| OTA loop gain at 10 Hz at -30 and 125 C, project row (dB) | at least 40 | 55.5, 45.2 | 54.9, 42.9 | 55.3, 45.2 | transistors, schematic converter |
 | PTAT cell loop phase margin, project row (deg) | at least 45 | 71.6 | 73.0 | 71.1 | transistors, schematic cells |
 | PTAT cell loop gain at low frequency, project row (dB) | at least 30 | 34.8 | 35.0 | 33.6 | transistors, schematic cells |
-| Bias start-up (us) | at most 100 | 46.1 | 49.8 | 37.8 | transistors |
+| Bias start-up (us) | at most 100 | 46.5 | 50.5 | 38.4 | transistors |
+| Idle comparator's supply current, project row (nA) | at most 10 | 0.31 | 0.31 | 5.48 | transistors, oscillator on ideal bias lines |
 
-The resolution is given at each corner's own temperature (27, -30 and 125 C).
+The power row binds at typ, and the figures in parentheses are the same bench's power at the other corners, printed and not judged. The resolution is given at each corner's own temperature (27, -30 and 125 C).
 
 ## Curves
 
@@ -99,11 +102,11 @@ The model gives OUT against temperature from block figures:
     ICHG(T) = copy(T) (VP(T) + offset(T)) / R(T)
     f(T)    = ICHG / (2 (C(T) swing(T) + ICHG delay(T)))
 
-eta comes from the cell's pair device alone at the cell's branch current, and K is the drawn ratio, so the model's size at 27 C owes nothing to the stack's own simulation. The stack's shape s(T), its simulated voltage over the analytic one normalised to 1 at 27 C, copy, offset and R come from the extracted core and the converter's resistors. C, swing (from the start of a half period to the trip) and delay (comparator and latch) come from the oscillator and buffer driven with the core's ICHG. Every figure is simulated at -30, 0, 27, 55, 85 and 125 C at the corner and interpolated by a natural cubic spline. The model agrees with the whole circuit within 0.23% at 27 C at every corner and, after the trim, follows its curvature within 0.04% at the four transistor temperatures.
+eta comes from the cell's pair device alone at the cell's branch current, and K is the drawn ratio, so the model's size at 27 C owes nothing to the stack's own simulation. The stack's shape s(T), its simulated voltage over the analytic one normalised to 1 at 27 C, copy, offset and R come from the extracted core and the converter's resistors. C, swing (from the start of a half period to the trip) and delay (comparator and latch) come from the oscillator and buffer driven with the core's ICHG. Every figure is simulated at -30, 0, 27, 55, 85 and 125 C at the corner and interpolated by a natural cubic spline. The model agrees with the whole circuit within 0.23% at 27 C at every corner and, after the trim, follows its curvature within 0.11 C (0.03%) at the four transistor temperatures.
 
 ### Analytic slope against the stack
 
-At typ the pair bench gives eta = 1.2452 at 27 C, and N eta (k/q) ln K = 893 uV/K. The extracted stack rises by 918 uV/K at 27 C, 2.85% more (slow_cold 2.81%, fast_hot 2.96%). The difference is eta's own rise with temperature, from 1.231 at -30 C to 1.294 at 125 C, which adds T (deta/dT) / eta = 7.0% to the slope at 27 C. The cell's shape against the lone pair device, whose unit side works with its drain on MID and whose devices leak to their wells at 125 C, takes back 3.8%.
+At typ the pair bench gives eta = 1.2452 at 27 C, and N eta (k/q) ln K = 893 uV/K. The extracted stack rises by 918 uV/K at 27 C, 2.85% more (slow_cold 2.81%, fast_hot 2.95%). The difference is eta's own rise with temperature, from 1.231 at -30 C to 1.294 at 125 C, which adds T (deta/dT) / eta = 7.0% to the slope at 27 C. The cell's shape against the lone pair device, whose unit side works with its drain on MID and whose devices leak to their wells at 125 C, takes back 3.8%.
 
 ### Mismatch
 
@@ -115,13 +118,13 @@ The model's estimate takes each matched pair's threshold and current-factor sigm
 | cell NMOS mirror threshold, four cells | 0.107 | 0.204 |
 | cell shift and lift sources and sinks, threshold, four cells | 0.115 | 0.197 |
 | OTA pair threshold | 0.053 | 0.097 |
-| OTA NMOS mirror threshold | 0.095 | 0.185 |
-| copy threshold | 0.086 | 0.153 |
+| OTA NMOS mirror threshold | 0.050 | 0.097 |
+| copy threshold | 0.075 | 0.132 |
 | current factors, all groups | under 0.002 | under 0.004 |
-| 3 sigma, root sum of squares | 0.68 | 1.24 |
-| 3 sigma of 50 samples about their mean, transistors | 0.75 | 1.17 |
+| 3 sigma, root sum of squares | 0.62 | 1.12 |
+| 3 sigma of 50 samples about their mean, transistors | 0.69 | 1.12 |
 
-The estimate lies 10% under the samples' spread at -30 C and 6% over it at 125 C, within the uncertainty of a 3-sigma figure from 50 samples, about 10%.
+The estimate lies 10% under the samples' spread at -30 C and on it at 125 C, within the uncertainty of a 3-sigma figure from 50 samples, about 10%. The converter's terms are those of its devices as now built, chains of sections within the model card's range.
 
 ### Noise and resolution
 
@@ -129,13 +132,14 @@ The resolution is an estimate from .noise, because ngspice has no periodic noise
 
 ## Layout
 
-The core (bias with its start-up, PTAT stack and converter) is drawn by layout/core.py from the kit's device cells, 320.6 um by 316.2 um, and passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The comparators, oscillator and buffer are not drawn and run from their schematics.
+The core (bias with its start-up, PTAT stack and converter) is drawn by layout/core.py from the kit's device cells, 331.4 um by 356.7 um, and passes the kit's DRC and LVS (`signoff run signoff/core.toml`). The comparators, oscillator and buffer are not drawn and run from their schematics.
 
 ![Core layout](core_layout.png)
 
 ## Limitations
 
-- The converter's OTA mirror (1 um by 50 um a side), copy halves (20 um by 40 um in two fingers) and cascode bias diode (1 um by 100 um) are longer than the 10 um of the kit model card's valid range, so the converter's figures at the temperature ends rest on the model's extrapolation in length. Every device of the PTAT stack and the bias is within the range, in the netlists and in the extracted core (`make range`). This stands open.
 - The thermal-shutdown comparator with hysteresis is not part of this macro yet.
-- Beyond the three locked corners, at the crossings of `make crossings` (block benches only): the stack's departure from PTAT at 125 C spans +2.59 to +2.89% over the corners and crossings together, 0.303% against a 0.3% band; stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives, on the top cell's lift sink; and at ss, 1.08 V and 125 C the converter's OTA tail and pass device are 82 mV short of 4 kT/q over their overdrive, with an OTA loop gain of 16.9 dB at 10 Hz. These stand open.
+- Beyond the three locked corners, at the crossings of `make crossings` (block benches only): the stack's departure from PTAT at 125 C spans +2.58 to +2.88% over the corners and crossings together, 0.301% against a 0.3% band; and stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives, on the top cell's lift sink. These stand open.
+- At ss, 1.08 V and 125 C the converter's OTA tail is 53 mV short of 4 kT/q over its overdrive (83 mV with best-case passives) and its pass device 20 mV (37 mV). The loop gain there is 42.9 dB (42.7 dB) and V(TOP) is within 0.08% of VP, so the rows that depend on it are met. This stands open.
 - Noise and resolution are estimates from .noise of the core, as above.
+- The comparators, oscillator and buffer are not drawn yet.
