@@ -52,16 +52,8 @@ let drop = charge_before - charge_after
 
 * The copy takes the step off ICHG. Settling is read against 2% of that drop.
 let band = 0.02 * drop
-let last = 0
-let n = 0
-while n < length(time)
-  if time[n] > 250u
-    if abs(i(vichg)[n] - charge_after) > band
-      let last = time[n]
-    end
-  end
-  let n = n + 1
-end
+let outside = (time gt 250u) * (abs(i(vichg) - charge_after) gt band)
+let last = vecmax(time * outside)
 
 if open > 0 and drop > 20n and abs(charge_after - charge_late) < 0.1 * band
   let overshoot_pct = 100 * (charge_after - charge_least) / drop

@@ -500,7 +500,7 @@ def core_rows():
     ], bulk="VDD")
     diode = Row([Chain("xcascdiode", "pmos", *CASCODE_DIODE, ("VDD", "casc", "casc"), CHAIN_SECTIONS)], bulk="VDD")
 
-    # The input pair is a cross-coupled quad, and so are the copy and its cascode.
+    # The input pair is a cross-coupled quad, and so is the copy's cascode.
     inp = ("tail", "vp", "diode")
     inn = ("tail", "top", "gate")
     quad_low = Row([Mos("xinp1", "pmos", *OTA_PAIR, inp), Mos("xinn1", "pmos", *OTA_PAIR, inn)], bulk="VDD")

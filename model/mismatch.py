@@ -398,18 +398,20 @@ class Estimate:
 def operating_points(corner, circuit):
     """Device figures of the sensitivity deck at each estimate temperature.
 
-    The deck's device lists for the cell are rewritten from the cell's netlist, so
-    that a cell with another count of K devices is probed as it stands.
+    The deck's device lists are rewritten from the netlists, so that a cell with
+    another count of K devices, or a converter chain with another count of
+    sections, is probed as it stands.
     """
     text = read_text(DECKS / "sensitivity.sp")
     lists = {"pair": ("unit", "k_side"), "mirror": ("cell_diode", "cell_output"),
-             "shift": ("shift_source", "lift_source"), "sink": ("shift_sink", "lift_sink")}
+             "shift": ("shift_source", "lift_source"), "sink": ("shift_sink", "lift_sink"),
+             "input": ("ota_plus", "ota_minus"), "load": ("ota_diode", "ota_output"), "copy": ("copy_in", "copy_out")}
     for label, groups in lists.items():
         names = " ".join(key[1] for group in groups for key in circuit.groups[group])
         text, count = re.subn(rf"^(\s*\* {label} devices\n\s*foreach dev) .*$", rf"\1 {names}",
                               text, flags=re.MULTILINE)
         if count != 1:
-            raise MismatchError(f"sensitivity deck: {count} lists of the cell's {label} devices, one expected")
+            raise MismatchError(f"sensitivity deck: {count} lists of the {label} devices, one expected")
     deck = corner.folder / "sensitivity.sp"
     deck.write_text(text)
     return {celsius: corner.run(str(deck), celsius, vhold=HELD_RAMP) for celsius in ESTIMATE_CELSIUS}

@@ -71,11 +71,13 @@ if ibias > 25n and ichg > 50n and vp_drift < 0.1m and ichg_drift < 2e-4 * ichg
   end
 
   * OTA PAIR AND LOAD MIRROR
+  * input devices
   foreach dev xinp1 xinp2 xinn1 xinn2
     let {$dev}_gm = @n.xconverter.xota.{$dev}.nsg13_lv_pmos[gm]
     let {$dev}_ids = @n.xconverter.xota.{$dev}.nsg13_lv_pmos[ids]
     print {$dev}_gm {$dev}_ids
   end
+  * load devices
   foreach dev xload1 xload2 xload3 xload4 xload5 xload6 xload7 xload8 xload9 xload10 xloadout1 xloadout2 xloadout3 xloadout4 xloadout5 xloadout6 xloadout7 xloadout8 xloadout9 xloadout10
     let {$dev}_gm = @n.xconverter.xota.{$dev}.nsg13_lv_nmos[gm]
     let {$dev}_gds = @n.xconverter.xota.{$dev}.nsg13_lv_nmos[gds]
@@ -85,6 +87,7 @@ if ibias > 25n and ichg > 50n and vp_drift < 0.1m and ichg_drift < 2e-4 * ichg
   end
 
   * COPY
+  * copy devices
   foreach dev xcopyin1 xcopyin2 xcopyin3 xcopyin4 xcopyout1 xcopyout2 xcopyout3 xcopyout4
     let {$dev}_gm = @n.xconverter.xoutput.{$dev}.nsg13_lv_pmos[gm]
     let {$dev}_gds = @n.xconverter.xoutput.{$dev}.nsg13_lv_pmos[gds]
