@@ -450,7 +450,7 @@ Comparator, oscillator and buffer
 - **Oscillator locked up when VREF came after VDD.** The first latch drove capacitor A's switches from one NOR output and B's from the other. With VREF at 0 V both comparators stay high, both NOR outputs go low and both capacitors charge to VDD, where they stay once VREF arrives. Both capacitors' switches now hang on Q and its inverse, so one capacitor is always held in reset (bench late_vref, project row startup_late_reference).
 - **The leakage bench let one leak cancel another.** It held the charging capacitor with its own steering switch off, so ICHG had no path, the steering switch leaked inward and the reset switch outward. The bench now holds the operating state of one half period (A's steering switch on, B at 0 V with its steering switch off) and adds the magnitudes of the off reset and off steering leakages. At typ: reset 10.9 pA, steering 16.4 pA, 0.0101% of ICHG (bench leakage).
 - **Whole-circuit transients stopped with "timestep too small" at a random comparator edge.** About one edge in thirty failed at typ, in the block bench and in every whole-circuit bench, always while a comparator's first stage passed through balance and its gain node fell. The step had grown to its 20 ns limit on the slow ramp, and the latch and comparator nodes, which hold about 1e-16 C, were invisible to the step control at the default charge tolerance of 1e-14 C, so an edge landed inside one step and Newton never recovered. Raising itl4, gmin or xmu, maxord = 2, a decoupling capacitor on VDD, small capacitors on the reset string, a smaller cross pair in the comparator, trapezoidal integration (which also put a 2 ns glitch on Q) and rshunt did not help; 20 fF on the comparator gain node did, but tripled the dead time to 0.46%. The fix is chgtol = 1e-16 in the simulator options: 16 of 16 block runs (bench osc_block, 300 us, VREF stepped by 0.1 mV) finished, against 4 failures in 10 before, and so did 8 of 8 whole-circuit runs (bench osc, 600 us, with rshunt = 1e12 still set), for about 1.2 times the run time. rshunt was then dropped, since the block runs did not need it.
-- **Idle comparator (G2, H1, K4).** Both comparator tails ran all the time, about 0.74 uA each at typ, while the comparator on the capacitor in reset has nothing to decide for a whole half period. Each comparator now has an enable (EN). A switch in series with the tail's drain (xswitch, 0.3 by 0.13 um) opens the tail. The tail's gate stays on NB, so that NB, which also biases the converter's cascode, is not stepped every half period. At the same time three minimum PMOS holds pull left, right and stage to VDD, so that the comparator's own output inverter gives OUT low and no node floats. The holds turn on at EN below VDD minus a PMOS threshold, before the switch opens at an NMOS threshold. Comparator A is stopped by qlatch and B by Q, the NOR output that completes the latch's hold after that comparator's own trip, and only once the comparator's own output has fallen again after its capacitor's reset (a NAND of that NOR output and the inverted comparator output, xena and xenb). A comparator therefore never loses its tail while tripped, and the holds never fight a high output. The comparator that wakes has its capacitor at 0 V, so it wakes with OUT low. The tail switch drops 5.2 mV at ss, -30 C and 1.08 V, where the tail device keeps 254 mV of Vds against a saturation voltage of 95 mV (operating point with both inputs at VREF). The bench comparator_idle runs the oscillator on ideal bias lines and reads A's supply current from a copy of A fed with A's ramp and enable on a metered supply. The pulse at a latch input now lasts until the capacitor is reset below VREF, as it did before the enables.
+- **Idle comparator (G2, H1, K4).** Both comparator tails ran all the time, about 0.74 uA each at typ, while the comparator on the capacitor in reset has nothing to decide for a whole half period. Each comparator now has an enable (EN). A switch in series with the tail's drain (xswitch, 0.3 by 0.13 um) opens the tail. The tail's gate stays on NB, so that NB, which also biases the converter's cascode, is not stepped every half period. At the same time three minimum PMOS holds pull left, right and stage to VDD, so that the comparator's own output inverter gives OUT low and no node floats. The holds turn on at EN below VDD minus a PMOS threshold, before the switch opens at an NMOS threshold. Comparator A is stopped by qlatch and B by Q, the NOR output that completes the latch's hold after that comparator's own trip, and only once the comparator's own output has fallen again after its capacitor's reset (a NAND of that NOR output and the inverted comparator output, xena and xenb). A comparator therefore never loses its tail while tripped, and the holds never fight a high output. The comparator that wakes has its capacitor at 0 V, so it wakes with OUT low. The tail switch drops 5.2 mV at ss, -30 C and 1.08 V, where the tail device keeps 254 mV of Vds against a saturation voltage of 95 mV (operating point with both inputs at VREF). The bench comparator_idle runs the oscillator on ideal bias lines and reads A's supply current from a copy of A fed with A's ramp and enable on a metered supply. The pulse at a latch input now lasts until the capacitor is reset below VREF, as it did before the enables. At fast_hot that takes about a nanosecond, because the capacitor is only millivolts above VREF when its comparator trips, so the pulse stays above half of VDD for 0.71 ns, and the latch still flips on every one (waveforms of bench comparator_idle read over five half periods).
 
   .. list-table::
      :header-rows: 1
