@@ -623,4 +623,4 @@ The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py 
 CI run time
 -----------
 
-A ``.ci/run`` of commit bae4cd2 on a clean clone with an empty HOME, with the machine otherwise idle, took 2194 s on 8 cores, over the 30 minutes aimed for: the specification rows of signoff/fratick.toml 1871 s and its two circuit faults 274 s, run one after the other, and pytest, the core's drawing, rule measurement, range check and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) under a minute together. signoff runs the benches side by side, one core each, in the order of the rows, and the model bench adds a second ngspice process of its own for the whole circuit. The whole-circuit runs are 20 to 30% longer than in the run before (1514 s), because the extracted core now holds 524 fingers against 403, the converter's chains add an inner node per section, and each comparator gained its enable devices and holds. The longest single runs are the tempco bench at each corner, four temperatures of 450 us each (16 to 22 minutes), and the model bench, 5 to 7 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The late-reference start (1 ms, 6 to 8 minutes) is queued behind the locked rows' benches and ends last, 1869 s into the specification rows. Its settled-period check and the start-up bench's need less than they run (settled by 300 us and 131 us at slow_cold), so they are the first runs to shorten, as the whole-circuit runs were once before, by cutting the full run's waveforms and reading them again. That was not done here. The check of the README's make targets is a dry run and takes under a second. Earlier runs took 1514 and 1585 s with the former core and comparators, 2129 s with the benches at their former lengths, 1902 s before the PTAT cell within the model's range, 1170 s before the model and 549 s before the core ran from its extraction.
+A ``.ci/run`` of commit bae4cd2 on a clean clone with an empty HOME, with the machine otherwise idle, took 2194 s on 8 cores, over the 30 minutes aimed for, and one of commit 7c2d275, with the same figures, 2437 s (specification rows 2098 s, faults 286 s). In the first: the specification rows of signoff/fratick.toml 1871 s and its two circuit faults 274 s, run one after the other, and pytest, the core's drawing, rule measurement, range check and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) under a minute together. signoff runs the benches side by side, one core each, in the order of the rows, and the model bench adds a second ngspice process of its own for the whole circuit. The whole-circuit runs are 20 to 30% longer than in the run before (1514 s), because the extracted core now holds 524 fingers against 403, the converter's chains add an inner node per section, and each comparator gained its enable devices and holds. The longest single runs are the tempco bench at each corner, four temperatures of 450 us each (16 to 22 minutes), and the model bench, 5 to 7 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The late-reference start (1 ms, 6 to 8 minutes) is queued behind the locked rows' benches and ends last, 1869 s into the specification rows. Its settled-period check and the start-up bench's need less than they run (settled by 300 us and 131 us at slow_cold), so they are the first runs to shorten, as the whole-circuit runs were once before, by cutting the full run's waveforms and reading them again. That was not done here. The check of the README's make targets is a dry run and takes under a second. Earlier runs took 1514 and 1585 s with the former core and comparators, 2129 s with the benches at their former lengths, 1902 s before the PTAT cell within the model's range, 1170 s before the model and 549 s before the core ran from its extraction.

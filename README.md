@@ -29,7 +29,7 @@ Four stacked subthreshold PTAT cells give about 0.27 V at 27 C. Each cell is a 1
 
 ## Results
 
-The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit bae4cd2, whose circuits, benches and configurations this revision keeps unchanged, the same run as the datasheet's (doc/datasheet.md). `signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core. The core (bias, PTAT stack and converter) is simulated from its extracted layout wherever a bench holds it whole. The comparators, oscillator and buffer are not drawn, so the whole-circuit rows run the extracted core with those blocks from their schematics. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the blocks at each corner.
+The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 7c2d275, whose circuits, benches and configurations this revision keeps unchanged (a run of bae4cd2 gave the same figures), the same run as the datasheet's (doc/datasheet.md). `signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core. The core (bias, PTAT stack and converter) is simulated from its extracted layout wherever a bench holds it whole. The comparators, oscillator and buffer are not drawn, so the whole-circuit rows run the extracted core with those blocks from their schematics. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the blocks at each corner.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/r
 | Idle comparator's supply current, project row (nA) | at most 10 | 0.31 | 0.31 | 5.48 | schematic oscillator | met |
 | Core ICHG at 27 C, project row (nA) | 100.8 to 403.2 | 203.2 | 184.8 | 225.5 | extracted core (signoff/core.toml) | met |
 
-The power row binds at typ. The figures in parentheses are the same bench's power at the other corners, printed and not judged. The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.25, -0.49 and +0.66 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The part of the specification not built yet and three figures missed outside the locked corners are listed in signoff/pending with their reasons: the stack's departure from PTAT spans 0.301% over the locked corners and the crossings of `make crossings` together, against a 0.3% band; stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives; and at ss, 1.08 V and 125 C the converter's OTA tail and pass device are short of 4 kT/q over their overdrive, although the loop gain there is 42.9 dB (42.7 dB with bcs passives). Every MOS finger of the netlists and of the extracted core lies within the kit model card's valid range (0.15 to 10 um wide, 0.13 to 10 um long), and the list of known misses is empty (`make range`). The comparator on the capacitor in reset is switched off with the latch state, which brought the power at typ from 4.63 to 3.77 uW. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Three planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model) and an open drain in the core's layout (LVS of signoff/core.toml). The last clean-clone `.ci/run` took 2194 s, over the 30 minutes aimed for (design notes, CI run time).
+The power row binds at typ. The figures in parentheses are the same bench's power at the other corners, printed and not judged. The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.25, -0.49 and +0.66 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The part of the specification not built yet and three figures missed outside the locked corners are listed in signoff/pending with their reasons: the stack's departure from PTAT spans 0.301% over the locked corners and the crossings of `make crossings` together, against a 0.3% band; stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives; and at ss, 1.08 V and 125 C the converter's OTA tail and pass device are short of 4 kT/q over their overdrive, although the loop gain there is 42.9 dB (42.7 dB with bcs passives). Every MOS finger of the netlists and of the extracted core lies within the kit model card's valid range (0.15 to 10 um wide, 0.13 to 10 um long), and the list of known misses is empty (`make range`). The comparator on the capacitor in reset is switched off with the latch state, which brought the power at typ from 4.63 to 3.77 uW. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Three planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model) and an open drain in the core's layout (LVS of signoff/core.toml). The two last clean-clone `.ci/run`s took 2194 and 2437 s, over the 30 minutes aimed for (design notes, CI run time).
 
 ## Layout
 

@@ -35,7 +35,7 @@ with c1 = 0.039105, c2 = -0.044397 and c3 = -0.463468 (model/correction.json). T
 
 ## Results
 
-All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit bae4cd2, whose circuits, benches and configurations this revision keeps unchanged (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). Transistor figures run the core (bias, PTAT stack and converter) from its extracted layout wherever a bench holds it whole, and the comparators, oscillator and buffer from their schematics. Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
+All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 7c2d275, whose circuits, benches and configurations this revision keeps unchanged (a run of bae4cd2 gave the same figures) (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). Transistor figures run the core (bias, PTAT stack and converter) from its extracted layout wherever a bench holds it whole, and the comparators, oscillator and buffer from their schematics. Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
 
 | Figure | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
