@@ -15,10 +15,10 @@ cload out 0 1p
 
 .control
 save v(out) v(vdd) i(vsupply) v(vref) v(xdut.xosc.capa) v(xdut.xosc.capb) v(xdut.q)
-* 450 us: the mean of the last four periods moves by under 0.2 ppm after 350 us at
+* 390 us: the mean of the last four periods moves by under 0.2 ppm after 350 us at
 * typ, slow_cold and fast_hot (-30 C at slow_cold settles last), so a longer run adds
 * only time; the settle check gives no figure if a run has not settled.
-tran 10n 450u 0 20n
+tran 10n 390u 0 20n
 let isup = -i(vsupply)
 let vsup = v(vdd)
 let ca = v(xdut.xosc.capa)
