@@ -1,11 +1,13 @@
 CONFIG := signoff/fratick.toml
 VENV := build/venv
+GDS := build/layout/core.gds build/layout/oscillator.gds build/layout/buffer.gds build/layout/fratick.gds
+LEF := build/lef/fratick.lef
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: sim test pytest rules range signoff venv correction plots clean
 
-sim: $(PYTHON) build/layout/core.gds
+sim: $(PYTHON) $(GDS)
 	signoff sim $(CONFIG) osc --corner typ
 
 test: pytest rules range signoff
@@ -13,24 +15,35 @@ test: pytest rules range signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-rules: $(PYTHON) build/layout/core.gds
+rules: $(PYTHON) $(GDS)
 	$(PYTHON) -m layout.rule_check build/layout/core.gds
+	$(PYTHON) -m layout.rule_check build/layout/fratick.gds
 
 # The extraction fails unless the layout matches the schematic, and only its
 # netlist shows each finger as drawn, since LVS compares summed widths.
-range: $(PYTHON) build/layout/core.gds
+range: $(PYTHON) $(GDS)
 	signoff extract signoff/core.toml core
-	$(PYTHON) -m layout.model_range netlist/*.spice build/extracted/core.spice
+	signoff extract signoff/macro.toml fratick
+	$(PYTHON) -m layout.model_range netlist/*.spice build/extracted/core.spice build/extracted/fratick.spice
 
-# Both configurations run even when the first fails, so CI prints every verdict.
-signoff: $(PYTHON) build/layout/core.gds
+# The three configurations run side by side, so that the core's and the macro's short
+# checks fill the cores that the whole circuit's last long runs leave idle. Each prints
+# its report once it ends, and every verdict is printed even when one fails.
+SIGNOFF_LOGS := build/signoff/logs
+
+signoff: $(PYTHON) $(GDS) $(LEF)
+	mkdir -p $(SIGNOFF_LOGS)
 	status=0; \
-	signoff run signoff/core.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/core.toml > $(SIGNOFF_LOGS)/core.log 2>&1 & core=$$!; \
+	signoff run signoff/macro.toml > $(SIGNOFF_LOGS)/macro.log 2>&1 & macro=$$!; \
+	signoff run $(CONFIG) > $(SIGNOFF_LOGS)/fratick.log 2>&1 & whole=$$!; \
+	wait $$core || status=1; cat $(SIGNOFF_LOGS)/core.log; \
+	wait $$macro || status=1; cat $(SIGNOFF_LOGS)/macro.log; \
+	wait $$whole || status=1; cat $(SIGNOFF_LOGS)/fratick.log; \
 	exit $$status
 
 # fixed correction, refitted from the model and the core's mismatch bench at typ
-correction: $(PYTHON) build/layout/core.gds
+correction: $(PYTHON) $(GDS)
 	rm -rf build/signoff/fratick.sim.model
 	signoff sim $(CONFIG) model --corner typ --at temp=27
 	signoff sim $(CONFIG) mismatch --corner typ --samples 0
@@ -53,19 +66,29 @@ clean:
 # LAYOUT
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-png
+.PHONY: layout lef layout-png
 
-layout: build/layout/core.gds
+# The planted faults build with make -B layout, which redraws the macro from the core.
+layout: $(GDS) $(LEF)
 
-# The kit's PCell library writes a fixed file name into the temporary folder, so
-# two builds at once (the planted faults) each get a folder of their own.
-build/layout/core.gds: layout/core.py
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
+lef: $(LEF)
 
-layout-png: doc/core_layout.png
+# One run draws the macro and writes each block's GDS as well. The kit's PCell library
+# writes a fixed file name into the temporary folder, so two builds at once (the planted
+# faults) each get a folder of their own.
+$(GDS) &: layout/draw.py layout/core.py layout/oscillator.py layout/buffer.py layout/fratick.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/fratick.py; status=$$?; rm -rf $$tmp; exit $$status
+
+$(LEF): build/layout/fratick.gds layout/lef.py $(PYTHON)
+	$(PYTHON) -m layout.lef build/layout/fratick.gds $(LEF)
+
+layout-png: doc/core_layout.png doc/macro_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/plot.py $(PYTHON)
 	$(PYTHON) layout/plot.py
+
+doc/macro_layout.png: build/layout/fratick.gds layout/plot.py $(PYTHON)
+	$(PYTHON) layout/plot.py build/layout/fratick.gds doc/macro_layout.png
 
 # CROSSINGS
 # Block benches at the crossings of the specification's ranges, which CI does
@@ -80,7 +103,7 @@ CELL_CORNERS := $(foreach process,tt ss ff sf fs,cell_$(process)_low cell_$(proc
 .PHONY: crossings
 
 # One signoff run a crossing, so that each row is judged at each crossing on its own line
-crossings: $(PYTHON) build/layout/core.gds
+crossings: $(PYTHON) $(GDS)
 	mkdir -p $(CROSSINGS_OUT)
 	for crossing in $(CROSSINGS); do \
 	  echo "running $$crossing"; \

@@ -152,17 +152,17 @@ The last column names the bench, row or test of this project that now covers the
    * - H2
      - A circuit fault whose build redraws only the core leaves an extracted macro stale.
      - serious
-     - Belongs with the drawn macro, not done yet. The core's faults still redraw the core, which is all that is extracted today.
-     - The [[fault]] entries of signoff/fratick.toml and signoff/core.toml.
+     - The whole macro is drawn by one KLayout run (layout/fratick.py), which draws the core, the oscillator and the buffer afresh and writes each block's GDS beside the macro's. Every fault builds with ``make -B layout``, so a patch to the core's script or netlist reaches the extracted macro that the whole-circuit rows simulate, and every inner net that a bench probes (the capacitors and Q) is labelled in the macro's top cell.
+     - The [[fault]] entries of signoff/fratick.toml (open_bias_startup on bias_startup, k_finger_left_out on model_agreement through the model, which now reads the extracted oscillator), signoff/core.toml (layout_open_k_drain) and signoff/macro.toml (layout_reset_gate_swapped, LVS of the macro).
    * - H3
      - A phase-margin row alone passes where the loop gain has collapsed.
      - moderate
      - The loop's gain at 10 Hz is held at 40 dB or more beside its phase margin, at -30 and 125 C at every corner.
      - Project row loop_gain_ends (bench loop), beside loop_phase_margin_ends.
    * - H4
-     - A CI check that runs ``make sim`` would add minutes.
+     - A CI check that runs ``make sim`` would add minutes, and every whole-circuit run on the extracted macro adds more.
      - moderate
-     - The check of G7 dry-runs the targets instead, in under a second.
+     - The check of G7 dry-runs the targets instead, in under a second. The tempco, supply and osc benches stop where their settled-period check allows (design notes, CI run time), and the macro's own row runs a short bench (macro, 280 us).
      - tests/test_make_targets.py; CI run time in the design notes.
    * - H5
      - More cell current cannot close G1 within the power budget, and narrower pairs were worse.

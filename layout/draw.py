@@ -18,7 +18,7 @@ METAL4 = (50, 0)
 NWELL = (31, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 # WIRING (um)
 RISER = 0.2
@@ -86,6 +86,21 @@ class Sheet:
 
     def label(self, layer, x, y, text):
         self.cell.shapes(layout.layer(*LABEL[layer])).insert(pya.DText(text, x, y))
+
+    def labels(self):
+        """Each label of the sheet's own cell: its layer, the point and the tallest box of its metal under it."""
+        found = {}
+        for metal, text_layer in LABEL.items():
+            shapes = list(self.cell.shapes(layout.layer(*metal)).each())
+            for shape in self.cell.shapes(layout.layer(*text_layer)).each():
+                if not shape.is_text():
+                    continue
+                point = pya.DPoint(shape.dtext.x, shape.dtext.y)
+                under = [other.dbbox() for other in shapes if other.dbbox().contains(point)]
+                if not under:
+                    raise RuntimeError(f"{self.cell.name}: the label {shape.dtext.string} lies on no {metal} shape")
+                found[shape.dtext.string] = (metal, point, max(under, key=lambda box: box.height()))
+        return found
 
 
 # DEVICES

@@ -35,18 +35,29 @@ class Corner:
         self.name = environment.get("SIGNOFF_CORNER", "")
         if not re.search(r"^\.temp\s", self.header, re.MULTILINE):
             raise SimulationError("the corner header sets no temperature")
-        self.cells = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+        text = self.netlist.read_text()
+        self.cells = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+        self.extracted = set(re.findall(r"^\*\s*(\S+), extracted by", text, re.MULTILINE))
 
     def is_cell_include(self, line):
         """A deck's own copy of a cell, which the corner's netlist replaces."""
         match = re.match(r"\s*\.include\s+\S*/(\w+)\.spice\s*$", line, re.IGNORECASE)
         return bool(match) and match.group(1) in self.cells
 
+    def flat_nodes(self, body):
+        """An extracted cell is flat, so the node xdut.x1.n of its schematic is xdut.x1_n there."""
+        for cell in self.extracted:
+            for instance in re.findall(rf"(?im)^(x\S*)[ \t].*[ \t]{re.escape(cell)}[ \t]*$", body):
+                body = re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
+                              lambda match: match[1] + match[2].replace(".", "_"), body)
+        return body
+
     def deck(self, name, celsius, params):
         """Text of a deck from model/decks or benches/, at a temperature, with more .params."""
         source = Path(name) if "/" in str(name) else DECKS / f"{name}.sp"
         title, _, body = source.read_text().partition("\n")
         body = "\n".join(line for line in body.splitlines() if not self.is_cell_include(line))
+        body = self.flat_nodes(body)
         header = re.sub(r"^\.temp\s.*$", f".temp {celsius:g}", self.header, flags=re.MULTILINE)
         lines = [title, header.rstrip(), f".include {self.netlist}"]
         lines += [f".param {key}={value:.9g}" for key, value in params.items()]

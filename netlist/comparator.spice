@@ -1,8 +1,8 @@
 .subckt comparator VDD VSS INP INN OUT EN PB NB
 
 * INPUT PAIR
-xinp left INP tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long channel, low Vth for 0.6 V at 1.08 V
-xinn right INN tail VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xinp
+xinp left INP tail VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u   ; long channel, low Vth for 0.6 V at 1.08 V
+xinn right INN tail VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u   ; same as xinp
 
 * TAIL
 * The switch sits on the tail's drain, so that its gate stays on NB and only its drain moves.

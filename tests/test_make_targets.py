@@ -91,9 +91,10 @@ def test_sim_without_layout_prerequisite_is_caught(fresh_tree, tmp_path):
     shutil.copytree(fresh_tree, tmp_path / "tree")
     makefile = tmp_path / "tree" / "Makefile"
     text = makefile.read_text()
-    assert text.count("\nsim: $(PYTHON) build/layout/core.gds\n") == 1
-    makefile.write_text(text.replace("\nsim: $(PYTHON) build/layout/core.gds\n", "\nsim: $(PYTHON)\n"))
+    assert text.count("\nsim: $(PYTHON) $(GDS)\n") == 1
+    makefile.write_text(text.replace("\nsim: $(PYTHON) $(GDS)\n", "\nsim: $(PYTHON)\n"))
 
     configs, layouts, missing = unbuilt_layouts(tmp_path / "tree", "sim")
     assert configs == ["signoff/fratick.toml"]
-    assert missing == ["build/layout/core.gds"]
+    assert missing == sorted(["build/layout/buffer.gds", "build/layout/core.gds", "build/layout/fratick.gds",
+                              "build/layout/oscillator.gds"])

@@ -158,3 +158,17 @@ def test_spice_numbers():
     assert spice_number("53") == 53.0
     with pytest.raises(SimulationError):
         spice_number("4x")
+
+
+def test_extracted_cell_nodes_are_flat(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* fratick, extracted by Magic\n.subckt fratick VDD VSS VREF OUT\n.ends fratick\n"
+                       ".subckt oscillator VDD VSS ICHG VREF PB NB Q\n.ends oscillator\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "0.6"}
+    deck = Corner(environment).deck("benches/osc.sp", 27.0, {})
+    assert "v(xdut.xosc_capa)" in deck and "v(xdut.xosc.capa)" not in deck
+    assert "v(xdut.q)" in deck
+    assert "netlist/fratick.spice" not in deck and "netlist/oscillator.spice" not in deck

@@ -21,9 +21,11 @@ xosc vdd 0 ichg vref pb nb q oscillator
 xbuf vdd 0 q out buffer
 cout out 0 1p
 
-* WIRE LOADS AS IN THE MACRO
-cwichg ichg 0 15f
-cwq q 0 3f
+* WIRING OUTSIDE THE OSCILLATOR
+* The core's ICHG trunk (95 fF) and the top level's wires to the steering switches (12 fF)
+* and to the buffer (7 fF), read from the extracted macro.
+cwichg ichg 0 107f
+cwq q 0 7f
 
 .save v(q) v(vref) v(xosc.capa) v(xosc.capb)
 .tran 5n {stop} 0 10n

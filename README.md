@@ -72,12 +72,13 @@ The project needs ngspice (45 or later), KLayout, Magic and Netgen, the IHP SG13
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the core if its GDS is missing, then runs the whole circuit at typical and prints frequency and power |
-| `make test` | runs the pytest cases, the layout rule measurement, the model-range check (`make range`), then `signoff run` on signoff/core.toml and signoff/fratick.toml |
-| `make layout` | draws the core into build/layout/core.gds |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the core's GDS, and fails on a violation |
-| `make range` | extracts the core and fails on any MOS finger of the netlists or the extracted core outside the kit model card's 0.15 to 10 um width and 0.13 to 10 um length, unless layout/model_range_misses.txt lists it |
-| `make layout-png` | redraws doc/core_layout.png from the GDS |
+| `make sim` | draws the macro if its GDS is missing, then runs the whole extracted circuit at typical and prints frequency and power |
+| `make test` | runs the pytest cases, the layout rule measurement, the model-range check (`make range`), then `signoff run` on signoff/core.toml, signoff/macro.toml and signoff/fratick.toml side by side |
+| `make layout` | draws the core, the oscillator, the buffer and the whole macro into build/layout/ (one GDS each) and writes the macro's LEF abstract into build/lef/fratick.lef |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the core's and the macro's GDS, and fails on a violation |
+| `make range` | extracts the core and the macro and fails on any MOS finger of the netlists or the extracted layouts outside the kit model card's 0.15 to 10 um width and 0.13 to 10 um length, unless layout/model_range_misses.txt lists it |
+| `make lef` | writes the LEF abstract of the macro from its GDS (layout/lef.py) |
+| `make layout-png` | redraws doc/core_layout.png and doc/macro_layout.png from the GDS |
 | `make correction` | runs the model bench at typical, refits the fixed curvature correction to its record and writes model/correction.json |
 | `make plots` | redraws the datasheet's plots in doc/plots/ from the last `signoff run` of signoff/fratick.toml (`make test` makes one) |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml, outside CI) |
@@ -92,10 +93,10 @@ The make targets build the Python environment in build/venv first (numpy, scipy,
 |---|---|
 | netlist/ | one hand-written subcircuit a block: bias, ptat_cell, ptat_stack, vtoi, core, comparator, oscillator, buffer, fratick |
 | benches/ | ngspice decks, one a bench of signoff/fratick.toml, and the PTAT cell's loop bench in Python (the model bench's own decks are in model/decks/) |
-| layout/ | the core's drawing script, its picture script and the rule measurement |
+| layout/ | the drawing scripts (the shared framework, core, oscillator, buffer and the macro's top level), the LEF writer, the picture script, the rule measurement and the model-range check |
 | model/ | the system model, its bench and block decks, the noise and mismatch estimates, the fixed correction with the PMIC's trim arithmetic, and the plot script |
 | postprocess/ | the whole-circuit benches' post-processing, which reads each deck's waveforms and prints the bench's figures |
 | tests/ | pytest cases with known answers, and the planted faults |
-| signoff/ | sign-off configurations (whole macro, drawn core), the locked limits and the pending list |
+| signoff/ | sign-off configurations (the whole circuit's rows, the drawn macro, the drawn core), the locked limits and the pending list |
 | crossings/ | the crossing corners, kept out of CI, and their summary script |
-| doc/ | datasheet, design notes, design review, the core's layout picture and the datasheet's plots |
+| doc/ | datasheet, design notes, design review, the layout pictures and the datasheet's plots |
