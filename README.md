@@ -29,42 +29,54 @@ Four stacked subthreshold PTAT cells give about 0.27 V at 27 C. Each cell is a 1
 
 ## Results
 
-The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 7c2d275, whose circuits, benches and configurations this revision keeps unchanged (a run of bae4cd2 gave the same figures), the same run as the datasheet's (doc/datasheet.md). `signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core. The core (bias, PTAT stack and converter) is simulated from its extracted layout wherever a bench holds it whole. The comparators, oscillator and buffer are not drawn, so the whole-circuit rows run the extracted core with those blocks from their schematics. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the blocks at each corner.
+The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 330088e, whose circuits, layouts, benches and configurations this revision keeps unchanged, the same run as the datasheet's (doc/datasheet.md). In that run `signoff run signoff/macro.toml` and `signoff run signoff/core.toml` gave SIGNOFF PASS for the drawn macro and the drawn core, and `signoff run signoff/fratick.toml` SIGNOFF PASS with its two circuit faults caught. Every whole-circuit row runs the extracted macro, and the oscillator's block benches the extracted oscillator and buffer. The benches that read device operating points by name or hold part of a block (stack, loop, cell, bias start-up, leakage) run the schematic. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the extracted core and oscillator at each corner and the extracted macro for the transistors' frequency. Its rows read "schematic" in signoff's values.csv, because the bench also holds the schematics of the PTAT cell, bias, converter and comparator for its pair and sensitivity decks.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Supply power (uW) | at most 5 | 3.77 | (2.36) | (6.76) | extracted core, schematic oscillator | met |
-| Frequency at 27 C (kHz) | 28.5 to 31.5 | 29.97 | | | extracted core, schematic oscillator | met |
-| Frequency at each corner (kHz) | 15 to 60 | 29.97 | 20.23 | 49.50 | extracted core, schematic oscillator | met |
-| Temperature error after correction and trim (C) | within 2.0 | -0.30 | -0.54 | +0.28 | extracted core, schematic oscillator | met |
-| Error shift over supply at 27 C (C) | at most 1.0 | -0.34 | -0.37 | -0.33 | extracted core, schematic oscillator | met |
+| Supply power (uW) | at most 5 | 3.78 | (2.37) | (6.79) | extracted macro | met |
+| Frequency at 27 C (kHz) | 28.5 to 31.5 | 29.80 | | | extracted macro | met |
+| Frequency at each corner (kHz) | 15 to 60 | 29.80 | 20.12 | 49.18 | extracted macro | met |
+| Macro frequency, signoff/macro.toml (kHz) | 15 to 60 | 29.80 | 20.12 | 49.18 | extracted macro, 280 us run | met |
+| Temperature error after correction and trim (C) | within 2.0 | -0.30 | -0.53 | +0.29 | extracted macro | met |
+| Error shift over supply at 27 C (C) | at most 1.0 | -0.35 | -0.39 | -0.33 | extracted macro | met |
 | Mismatch at -30 C, 3 sigma (C) | within 1.5 | -0.72 to 0.67 | | | extracted core | met |
 | Mismatch at 125 C, 3 sigma (C) | within 1.5 | -1.06 to 1.18 | | | extracted core | met |
-| Start-up from the supply ramp (us) | at most 500 | 88.7 | 130.8 | 74.5 | extracted core, schematic oscillator | met |
-| Start-up with VREF 200 us late (us) | at most 500 | 64.0 | 97.9 | 50.4 | extracted core, schematic oscillator | met |
-| Model against transistors at 27 C (%) | within 2 | -0.004 | -0.222 | 0.192 | model against extracted core, schematic oscillator | met |
+| Start-up from the supply ramp (us) | at most 500 | 89.0 | 131.2 | 74.8 | extracted macro | met |
+| Start-up with VREF 200 us late (us) | at most 500 | 64.6 | 98.7 | 51.1 | extracted macro | met |
+| Model against transistors at 27 C (%) | within 2 | 0.004 | -0.216 | 0.202 | model against extracted macro | met |
 | Resolution of the 1 ms count (C rms, stretch) | at most 0.1 | 0.022 | 0.020 | 0.026 | model, noise estimated from .noise | met |
 | Stack voltage at 27 C (mV) | 250 to 310 | 267.9 | | | schematic stack and converter | met |
 | Stack saturation margin (mV) | at least 0 | | 25.4 | | schematic stack and converter | met |
 | Stack margin at -30 and 125 C, project row (mV) | at least 0 | 23.1, 19.9 | 25.4, 32.3 | 20.3, 8.5 | schematic stack and converter | met |
-| Dead time (% of period) | at most 0.5 | 0.319 | 0.284 | 0.371 | extracted core, schematic oscillator | met |
+| Dead time (% of period) | at most 0.5 | 0.213 | 0.174 | 0.226 | extracted macro | met |
 | Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0099 | 0.0055 | 0.0291 | extracted core, schematic switches | met |
 | OTA loop phase margin (deg) | at least 60 | 88.0 | 87.3 | 89.4 | schematic converter | met |
-| OTA loop phase margin at -30 and 125 C, project row (deg) | at least 60 | 87.7, 88.4 | 87.3, 88.2 | 88.1, 89.4 | schematic converter | met |
+| OTA loop phase margin at -30 and 125 C, project row (deg) | at least 60 | 87.7, 88.4 | 87.3, 88.2 | 88.2, 89.4 | schematic converter | met |
 | OTA loop gain at 10 Hz at -30 and 125 C, project row (dB) | at least 40 | 55.5, 45.2 | 54.9, 42.9 | 55.3, 45.2 | schematic converter | met |
 | PTAT cell loop phase margin, project row (deg) | at least 45 | 71.6 | 73.0 | 71.1 | schematic bottom and top cells | met |
 | PTAT cell loop gain at low frequency, project row (dB) | at least 30 | 34.8 | 35.0 | 33.6 | schematic bottom and top cells | met |
 | Bias start-up (us) | at most 100 | 46.5 | 50.5 | 38.4 | extracted core, schematic comparators | met |
-| Idle comparator's supply current, project row (nA) | at most 10 | 0.31 | 0.31 | 5.48 | schematic oscillator | met |
+| Idle comparator's supply current, project row (nA) | at most 10 | 0.49 | 0.29 | 5.92 | extracted oscillator, schematic copy of the comparator | met |
 | Core ICHG at 27 C, project row (nA) | 100.8 to 403.2 | 203.2 | 184.8 | 225.5 | extracted core (signoff/core.toml) | met |
 
-The power row binds at typ. The figures in parentheses are the same bench's power at the other corners, printed and not judged. The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.25, -0.49 and +0.66 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The part of the specification not built yet and three figures missed outside the locked corners are listed in signoff/pending with their reasons: the stack's departure from PTAT spans 0.301% over the locked corners and the crossings of `make crossings` together, against a 0.3% band; stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives; and at ss, 1.08 V and 125 C the converter's OTA tail and pass device are short of 4 kT/q over their overdrive, although the loop gain there is 42.9 dB (42.7 dB with bcs passives). Every MOS finger of the netlists and of the extracted core lies within the kit model card's valid range (0.15 to 10 um wide, 0.13 to 10 um long), and the list of known misses is empty (`make range`). The comparator on the capacitor in reset is switched off with the latch state, which brought the power at typ from 4.63 to 3.77 uW. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Three planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model) and an open drain in the core's layout (LVS of signoff/core.toml). The two last clean-clone `.ci/run`s took 2194 and 2437 s, over the 30 minutes aimed for (design notes, CI run time).
+The power row binds at typ. The figures in parentheses are the same bench's power at the other corners, printed and not judged. The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.25, -0.48 and +0.66 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The part of the specification not built yet and three figures missed outside the locked corners are listed in signoff/pending with their reasons: the stack's departure from PTAT spans 0.301% over the locked corners and the crossings of `make crossings` together, against a 0.3% band; stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives; and at ss, 1.08 V and 125 C the converter's OTA tail and pass device are short of 4 kT/q over their overdrive, although the loop gain there is 42.9 dB (42.7 dB with bcs passives). Every MOS finger of the netlists and of the extracted core and macro lies within the kit model card's valid range (0.15 to 10 um wide, 0.13 to 10 um long), and the list of known misses is empty (`make range`). The comparator on the capacitor in reset is switched off with the latch state, which brought the power at typ from 4.63 to 3.77 uW. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Four planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model), an open drain in the core's layout (LVS of signoff/core.toml) and capb's reset string drawn on the wrong latch output (LVS of signoff/macro.toml). The clean-clone `.ci/run` of 330088e took 2650 s, over the 30 minutes aimed for (design notes, CI run time).
 
 ## Layout
 
-The core (bias with its start-up, the PTAT stack and the converter) is drawn by a KLayout script from the kit's device cells, 331.4 um by 356.7 um. Each cell's unit device sits at the centre of its row of nine pair devices, each in four 9 um fingers, with dummies at the ends, and the mirror halves are interleaved. The converter's long devices are chains of sections of at most 10 um: the OTA mirror's chains form a cross-coupled quad, the copy's sections alternate with the other side's over four rows, and the OTA input pair is a cross-coupled quad. The GDS is built into build/layout/ and never committed. The comparators, oscillator and buffer are not drawn yet and run from their schematics.
+The whole macro is drawn by KLayout scripts from the kit's device cells (layout/), 350.5 um wide and 463.9 um tall, with its origin at the lower left corner. The oscillator sits under the core and the buffer beside it, so that the latch, the enable gates and the buffer, the only fast edges, stay 60 um or more from the core, with a ring of substrate ties around the core. The core's supply trunks continue as the VDD and VSS pins, and the oscillator and the buffer reach the pins on supply wires of their own. In the core each cell's unit device sits at the centre of its row of nine pair devices, each in four 9 um fingers, with dummies at the ends, and the mirror halves are interleaved. The converter's long devices are chains of sections of at most 10 um: the OTA mirror's chains form a cross-coupled quad, the copy's sections alternate with the other side's over four rows, and the OTA input pair is a cross-coupled quad. The two 5.6 pF capacitors and everything on their top plates are mirror images about the oscillator's axis, and each comparator's input pair is a quad. The GDS and the LEF abstract are built into build/ and never committed.
 
-![Core layout](doc/core_layout.png)
+![Macro layout](doc/macro_layout.png)
+
+All four pins lie on the lower edge (y = 0) on Metal4, the kit's vertical routing layer, and are reached from below.
+
+| Pin | Layer | x (um) | Width (um) |
+|---|---|---|---|
+| VSS | Metal4 | 1.0 to 4.0 | 3.0 |
+| VDD | Metal4 | 5.5 to 8.5 | 3.0 |
+| VREF | Metal4 | 78.98 to 79.98 | 1.0 |
+| OUT | Metal4 | 171.56 to 173.56 | 2.0 |
+
+The abstract (build/lef/fratick.lef, written by `make lef`, CLASS BLOCK) blocks every metal layer from Metal1 to TopMetal2 over the whole outline except at the pins, so nothing may be routed over the macro. The integrator must keep cells, wires and fill 10 um clear of the outline and tie the substrate along that keep-out. The macro carries no fill, and its benches were run without any. The kit's density rules are global (Activ 35 to 55%, GatPoly at least 15%, Metal1 to Metal5 at least 35%, TopMetal1 and TopMetal2 at least 25%), and the macro's own densities are lower (Activ 13.7%, GatPoly 11.0%, Metal1 3.9%, Metal2 2.9%, Metal3 2.2%, Metal4 1.6%, Metal5 14.2%, TopMetal1 13.3%, no TopMetal2), so the chip's fill must make up the global densities outside the macro and its keep-out.
 
 ## Use
 
