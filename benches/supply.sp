@@ -24,9 +24,9 @@ save v(out) v(vdd) i(vsupply)
 foreach level 1.08 1.20 1.32
   alterparam supply_level=$level
   reset
-* 350 us: the mean of the last four periods moves by under 0.5 ppm after 300 us at
-* every corner and supply (slow_cold settles last), so a longer run adds only time; the
-* settle check gives no figure if a run has not settled.
+* 350 us: at every corner and supply the mean of the last four periods at 350 us is within
+* 0.5 ppm of its value at 450 us (slow_cold settles last), so a longer run adds only time;
+* the settle check gives no figure if a run has not settled.
   tran 10n 350u 0 20n
   let isup = -i(vsupply)
   let vsup = v(vdd)

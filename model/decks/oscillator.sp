@@ -22,9 +22,9 @@ xbuf vdd 0 q out buffer
 cout out 0 1p
 
 * WIRING OUTSIDE THE OSCILLATOR
-* The core's ICHG trunk (95 fF) and the top level's wires to the steering switches (12 fF)
+* The core's ICHG trunk (95 fF) and the top level's wires to the steering switches (11 fF)
 * and to the buffer (7 fF), read from the extracted macro.
-cwichg ichg 0 107f
+cwichg ichg 0 106f
 cwq q 0 7f
 
 .save v(q) v(vref) v(xosc.capa) v(xosc.capb)
