@@ -29,7 +29,7 @@ Four stacked subthreshold PTAT cells give about 0.27 V at 27 C. Each cell is a 1
 
 ## Results
 
-The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 330088e, whose circuits, layouts, benches and configurations this revision keeps unchanged but for the model's wire load on ICHG, set from 107 to the drawn 106 fF, after which the model bench at typ gives the same figures to the digits shown, the same run as the datasheet's (doc/datasheet.md). In that run `signoff run signoff/macro.toml` and `signoff run signoff/core.toml` gave SIGNOFF PASS for the drawn macro and the drawn core, and `signoff run signoff/fratick.toml` SIGNOFF PASS with its two circuit faults caught. Every whole-circuit row runs the extracted macro, and the oscillator's block benches the extracted oscillator and buffer. The benches that read device operating points by name or hold part of a block (stack, loop, cell, bias start-up, leakage) run the schematic. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the extracted core and oscillator at each corner and the extracted macro for the transistors' frequency. Its rows read "schematic" in signoff's values.csv, because the bench also holds the schematics of the PTAT cell, bias, converter and comparator for its pair and sensitivity decks.
+The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 330088e, the same run as the datasheet's (doc/datasheet.md). This revision keeps that run's circuits, layouts, benches and configurations but for the model's wire load on ICHG, set from 107 to the drawn 106 fF, after which the model bench at typ gives the same figures to the digits shown. In that run `signoff run signoff/macro.toml` and `signoff run signoff/core.toml` gave SIGNOFF PASS for the drawn macro and the drawn core, and `signoff run signoff/fratick.toml` SIGNOFF PASS with its two circuit faults caught. Every whole-circuit row runs the extracted macro, and the oscillator's block benches the extracted oscillator and buffer. The stack, loop and cell benches read device operating points by name or open a loop inside a block, so they run the schematic, and the bias start-up and leakage benches hold the extracted core with schematic comparators or switches. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the extracted core and oscillator at each corner and the extracted macro for the transistors' frequency. Its rows read "schematic" in signoff's values.csv, because the bench also holds the schematics of the PTAT cell, bias, converter and comparator for its pair and sensitivity decks.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
