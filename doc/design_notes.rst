@@ -685,6 +685,6 @@ The table compares the whole circuit on its schematics, with no wire loads (``si
 CI run time
 -----------
 
-A ``.ci/run`` of commit 330088e on a clean clone with an empty HOME, with the machine otherwise idle, took 2650 s on 8 cores, over the 30 minutes aimed for. The rows of signoff/fratick.toml took 2281 s and its two circuit faults 328 s after them, while signoff/core.toml (under a minute) and signoff/macro.toml (DRC, LVS, extraction, the LEF check, the macro_frequency row in 326 s and the layout fault) ran beside them. pytest, the drawing, the rule measurement and the range check took under a minute before. Every whole-circuit run now simulates the extracted macro, which costs about 5% more per simulated microsecond than the schematic with estimated wire loads (bench osc at typ, 252 s for 390 us against 277 s for 450 us, each alone on the machine). The extracted tempco deck at slow_cold took 770 s with two other runs beside it. To pay for the extraction, the tempco, supply, osc and mismatch benches were cut to what their settled-period and drift checks need, read from the waveforms of the CI run of 7c2d275 cut at 200 to 400 us: the mean of the last four periods is within 0.2 ppm of its final value by 350 us at -30 C and by 300 us at 125 C at slow_cold, the slowest corner, and the mismatch deck's ICHG at 130 to 150 us is within 6 ppm of its value at 300 us. tempco now runs from 381 us at -30 C to 300 us at 125 C, supply 350 us, osc 390 us and mismatch 200 us. The startup and late-reference runs keep 800 us and 1 ms, so that a start-up a little beyond the 500 us limit still shows. What sets the time now is the work itself, about 17,000 processor-seconds of benches for 8 cores: tempco 3293 s, the model bench about 4400 s (six runs of 416 to 517 s, each with its block runs and its whole-circuit run side by side), supply 2338 s, startup 1970 s, late_vref 1667 s, mismatch 1350 s and osc 1168 s. The late-reference start, queued behind the locked rows, began 1520 s into the rows and its fast_hot run (724 s) ended them, and the fault k_finger_left_out runs the model bench three more times after the rows. The next cuts, not made here: the supply bench stepping its supply within one run instead of three runs from a ramp, and the model bench's whole-circuit run stopped by temperature as tempco's are. A larger maximum time step is a third: the osc bench on the extracted macro at typ with a 50 or 100 ns limit instead of 20 ns took 187 or 166 s instead of 252 s and gave the same frequency within 3 ppm and the same dead time within 0.00001% of the period (one run each). It was not adopted without runs at every corner and an account of the edges that once failed with the 20 ns limit (comparator section).
+A ``.ci/run`` of commit 330088e on a clean clone with an empty HOME, with the machine otherwise idle, took 2650 s on 8 cores, over the 30 minutes aimed for, and one of 107770f, with the model's ICHG wire load at the drawn 106 fF, 2642 s with the same figures. The rows of signoff/fratick.toml took 2281 s and its two circuit faults 328 s after them, while signoff/core.toml (under a minute) and signoff/macro.toml (DRC, LVS, extraction, the LEF check, the macro_frequency row in 326 s and the layout fault) ran beside them. pytest, the drawing, the rule measurement and the range check took under a minute before. Every whole-circuit run now simulates the extracted macro, which costs about 5% more per simulated microsecond than the schematic with estimated wire loads (bench osc at typ, 252 s for 390 us against 277 s for 450 us, each alone on the machine). The extracted tempco deck at slow_cold took 770 s with two other runs beside it. To pay for the extraction, the tempco, supply, osc and mismatch benches were cut to what their settled-period and drift checks need, read from the waveforms of the CI run of 7c2d275 cut at 200 to 400 us: the mean of the last four periods is within 0.2 ppm of its final value by 350 us at -30 C and by 300 us at 125 C at slow_cold, the slowest corner, and the mismatch deck's ICHG at 130 to 150 us is within 6 ppm of its value at 300 us. tempco now runs from 381 us at -30 C to 300 us at 125 C, supply 350 us, osc 390 us and mismatch 200 us. The startup and late-reference runs keep 800 us and 1 ms, so that a start-up a little beyond the 500 us limit still shows. What sets the time now is the work itself, about 17,000 processor-seconds of benches for 8 cores: tempco 3293 s, the model bench about 4400 s (six runs of 416 to 517 s, each with its block runs and its whole-circuit run side by side), supply 2338 s, startup 1970 s, late_vref 1667 s, mismatch 1350 s and osc 1168 s. The late-reference start, queued behind the locked rows, began 1520 s into the rows and its fast_hot run (724 s) ended them, and the fault k_finger_left_out runs the model bench three more times after the rows. The next cuts, not made here: the supply bench stepping its supply within one run instead of three runs from a ramp, and the model bench's whole-circuit run stopped by temperature as tempco's are. A larger maximum time step is a third: the osc bench on the extracted macro at typ with a 50 or 100 ns limit instead of 20 ns took 187 or 166 s instead of 252 s and gave the same frequency within 3 ppm and the same dead time within 0.00001% of the period (one run each). It was not adopted without runs at every corner and an account of the edges that once failed with the 20 ns limit (comparator section).
 
 Before the macro was drawn, a ``.ci/run`` of commit bae4cd2 on a clean clone with an empty HOME, with the machine otherwise idle, took 2194 s on 8 cores, over the 30 minutes aimed for, and one of commit 7c2d275, with the same figures, 2437 s (specification rows 2098 s, faults 286 s). In the first: the specification rows of signoff/fratick.toml 1871 s and its two circuit faults 274 s, run one after the other, and pytest, the core's drawing, rule measurement, range check and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) under a minute together. signoff runs the benches side by side, one core each, in the order of the rows, and the model bench adds a second ngspice process of its own for the whole circuit. The whole-circuit runs are 20 to 30% longer than in the run before (1514 s), because the extracted core now holds 524 fingers against 403, the converter's chains add an inner node per section, and each comparator gained its enable devices and holds. The longest single runs are the tempco bench at each corner, four temperatures of 450 us each (16 to 22 minutes), and the model bench, 5 to 7 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The late-reference start (1 ms, 6 to 8 minutes) is queued behind the locked rows' benches and ends last, 1869 s into the specification rows. Its settled-period check and the start-up bench's need less than they run (settled by 300 us and 131 us at slow_cold), so they are the first runs to shorten, as the whole-circuit runs were once before, by cutting the full run's waveforms and reading them again. That was not done here. The check of the README's make targets is a dry run and takes under a second. Earlier runs took 1514 and 1585 s with the former core and comparators, 2129 s with the benches at their former lengths, 1902 s before the PTAT cell within the model's range, 1170 s before the model and 549 s before the core ran from its extraction.

@@ -35,7 +35,7 @@ with c1 = 0.039576, c2 = -0.044286 and c3 = -0.464764 (model/correction.json). T
 
 ## Results
 
-All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 330088e (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). This revision keeps that run's circuits, layouts, benches and configurations but for the model's wire load on ICHG, set from 107 to the drawn 106 fF, after which the model bench at typ gives the same figures to the digits shown. Transistor figures of the whole circuit run the extracted macro, and the mismatch rows the extracted core. The stack, loop and cell benches read device operating points by name or open a loop inside a block, so they run the schematic (marked below). Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
+All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 330088e (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). This revision keeps that run's circuits, layouts, benches and configurations but for the model's wire load on ICHG, set from 107 to the drawn 106 fF. A second clean-clone `.ci/run`, of 107770f with that change, was green with the same figures, model_agreement differing only in its fifth digit. Transistor figures of the whole circuit run the extracted macro, and the mismatch rows the extracted core. The stack, loop and cell benches read device operating points by name or open a loop inside a block, so they run the schematic (marked below). Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
 
 | Figure | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
