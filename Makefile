@@ -85,10 +85,10 @@ $(LEF): build/layout/fratick.gds layout/lef.py $(PYTHON)
 layout-png: doc/core_layout.png doc/macro_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/plot.py $(PYTHON)
-	$(PYTHON) layout/plot.py
+	$(PYTHON) -m layout.plot
 
 doc/macro_layout.png: build/layout/fratick.gds layout/plot.py $(PYTHON)
-	$(PYTHON) layout/plot.py build/layout/fratick.gds doc/macro_layout.png
+	$(PYTHON) -m layout.plot build/layout/fratick.gds doc/macro_layout.png
 
 # CROSSINGS
 # Block benches at the crossings of the specification's ranges, which CI does

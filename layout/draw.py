@@ -431,8 +431,6 @@ def capacitor(sheet, bus, x, y, side, top_net, bottom_net="VSS", floor=None):
     return y + side + 0.6
 
 
-
-
 BUILD = Path(__file__).resolve().parent.parent / "build" / "layout"
 
 

@@ -50,10 +50,6 @@ class Placed:
         return self.box.width()
 
     @property
-    def height(self):
-        return self.box.height()
-
-    @property
     def bottom(self):
         return self.y + self.box.bottom
 
@@ -128,8 +124,8 @@ def draw():
     # Each run below the oscillator and the buffer has its own Metal3 track, so that the
     # buffer's supply current meets the others only at the pins.
     runs = [("VDD", osc), ("VSS", osc), ("VDD", buf), ("VSS", buf), ("Q", osc)]
-    run_y = {(net, block.name): EDGE + 1.5 + n * RUN_PITCH for n, (net, block) in enumerate(runs)}
-    channel_top = max(run_y.values()) + 3.5
+    run_y = [EDGE + 1.5 + n * RUN_PITCH for n in range(len(runs))]
+    channel_top = run_y[-1] + 3.5
 
     # BLOCKS
     osc_x = RING_LEFT
@@ -177,8 +173,7 @@ def draw():
 
     # CHANNEL RUNS
     lanes = {"VDD": VDD_LANE, "VSS": VSS_LANE}
-    for (net, block), y in run_y.items():
-        block = osc if block == "oscillator" else buf
+    for (net, block), y in zip(runs, run_y):
         x, width, low, _ = block.stub(net)
         run = SUPPLY_RUN if net in lanes else SIGNAL_RUN
         drop(sheet, x, width, low, y)
@@ -190,8 +185,7 @@ def draw():
             drop(sheet, target, target_width, target_low, y)
         horizontal(sheet, METAL3, y, run, x, target, ends=max(width, target_width) / 2)
         via3_array(sheet, target, y, target_width, run)
-    x, width, low, _ = osc.stub("Q")
-    sheet.label(METAL3, x, run_y["Q", "oscillator"], "q")
+    sheet.label(METAL3, osc.stub("Q")[0], run_y[runs.index(("Q", osc))], "q")
 
     # PINS
     pins = {"VDD": (VDD_LANE, LANE), "VSS": (VSS_LANE, LANE)}

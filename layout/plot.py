@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from layout.lef import shown
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "core.gds"
 PNG = ROOT / "doc" / "core_layout.png"
@@ -31,13 +33,6 @@ STYLE = {
 def text_chunk(key, value):
     body = key.encode("latin-1") + b"\0" + value.encode("latin-1")
     return struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xffffffff)
-
-
-def shown(path):
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def main(argv=None):
