@@ -59,9 +59,14 @@ def dead_time(run):
     table = read_table(run.path, ["time", "ca", "cb", "vref", "q", "vsup"])
     time = table["time"]
     start = run.edges[-5]
+
+    # The trip is read against VREF's settled level. The comparator's kick lifts VREF over
+    # the ramp for a moment just before the latch flips, and a crossing of the moving VREF
+    # there would stand in for the trip.
+    vref = float(np.median(table["vref"][time > start]))
     trips = np.sort(np.concatenate([
-        crossings(time, table["ca"] - table["vref"], 0.0),
-        crossings(time, table["cb"] - table["vref"], 0.0)]))
+        crossings(time, table["ca"], vref),
+        crossings(time, table["cb"], vref)]))
     level = 0.5 * np.median(table["vsup"])
     flips = np.sort(np.concatenate([
         crossings(time, table["q"], level, rising=True),

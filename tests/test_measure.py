@@ -6,13 +6,18 @@ from postprocess.waveform import WaveformError
 from tests.synthetic import ping_pong, square, write_table
 
 
-def osc_folder(tmp_path, half=16.5e-6, delay=60e-9, count=24, current=2.5e-6):
+def osc_folder(tmp_path, half=16.5e-6, delay=60e-9, count=24, current=2.5e-6, kick=False):
     time, ca, cb, q = ping_pong(half, delay, count)
     out = q.copy()
     supply = np.full_like(time, 1.2)
+    vref = np.full_like(time, 0.6)
+    if kick:
+        # VREF lifted over the ramp from 30 to 10 ns before each latch edge, as the comparator's kick does
+        for edge in time[1:][np.diff(q) != 0]:
+            vref[(time >= edge - 30e-9) & (time < edge - 10e-9)] = 0.7
     write_table(tmp_path / "osc.txt", {
         "time": time, "out": out, "vsup": supply, "isup": np.full_like(time, current),
-        "ca": ca, "cb": cb, "vref": np.full_like(time, 0.6), "q": q})
+        "ca": ca, "cb": cb, "vref": vref, "q": q})
     return tmp_path
 
 
@@ -32,6 +37,12 @@ def test_osc_known_answer(tmp_path, capsys, monkeypatch):
     assert found["power_uw"] == pytest.approx(3.0, rel=1e-4)
     assert found["delay_ns"] == pytest.approx(60.0, abs=1.0)
     assert found["dead_time_pct"] == pytest.approx(100 * 60e-9 / 16.5e-6, rel=0.02)
+
+
+def test_osc_delay_ignores_the_kick_on_vref(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    measure.osc(osc_folder(tmp_path, kick=True))
+    assert figures(capsys)["delay_ns"] == pytest.approx(60.0, abs=1.0)
 
 
 def test_osc_dead_bias_gives_no_figure(tmp_path, capsys, monkeypatch):
