@@ -622,7 +622,7 @@ The core (bias with start-up, PTAT stack, converter) is drawn by layout/core.py 
 
 The whole macro is drawn by layout/fratick.py, 350.5 um by 463.9 um. One KLayout run draws the core, the oscillator (layout/oscillator.py, 143.8 um by 66.2 um) and the buffer (layout/buffer.py, 15.1 um by 14.1 um) with the framework in layout/draw.py, places them and draws the wires between them, and writes each block's GDS beside the macro's. The oscillator sits under the core and the buffer beside it, so that the latch, its inverter, the enable gates and the buffer, the only fast edges, are 60 um or more below the core, with a ring of substrate ties 3 um outside the core between them. The core's VDD and VSS trunks go on down as 3 um Metal4 lanes at the left edge, which end as the VDD and VSS pins. The oscillator and the buffer reach those lanes on Metal3 runs of their own along the lower edge, so the buffer's 1 pF edge currents meet the core's supply only at the pins. ICHG, PB and NB leave the core's spine on its own trunks and reach the oscillator's upper edge by Metal4 jogs. In the oscillator the two capacitors, the comparators, the steering switches and the reset strings are mirror images about one axis, with the latch and the enable gates on the axis at the bottom, and the extracted top plates carry 30.5 and 30.0 fF of wiring. ``signoff run signoff/macro.toml`` passes DRC, LVS (against netlist/fratick.spice), extraction and the check of the LEF abstract that layout/lef.py writes from the GDS, and the macro's own row (macro_frequency, a 280 us run at each corner). Every whole-circuit bench of signoff/fratick.toml simulates the extracted macro, and the oscillator's block benches and the model the extracted oscillator and buffer. ``make range`` finds all 1066 fingers of the netlists and extracted layouts within the model card's range.
 
-The table compares the whole circuit on its schematics, with no wire loads (``signoff sim signoff/fratick.toml osc tempco supply --schematic`` at the three corners, the temperature error read again with the correction now committed), with the extracted macro (the CI run of 330088e).
+The table compares the whole circuit on its schematics, with no wire loads (``signoff sim signoff/fratick.toml osc tempco supply --schematic`` at the three corners, the temperature error read again with the correction now committed), with the extracted macro (the CI run of 6621e94). Both columns' dead times are read with the settled VREF as the trip level (entry below).
 
 .. list-table::
    :header-rows: 1
@@ -642,12 +642,12 @@ The table compares the whole circuit on its schematics, with no wire loads (``si
      - 49.467
      - 49.175
    * - Dead time (% of period)
-     - 0.322
-     - 0.213
-     - 0.287
-     - 0.174
-     - 0.373
-     - 0.226
+     - 0.323
+     - 0.384
+     - 0.288
+     - 0.348
+     - 0.375
+     - 0.453
    * - Supply power (uW)
      - 3.772
      - 3.781
@@ -670,13 +670,13 @@ The table compares the whole circuit on its schematics, with no wire loads (``si
      - -0.34
      - -0.33
 
-- The frequency falls by 0.56, 0.54 and 0.59%. Each capacitor's top plate carries 30 fF of wiring (its landing, the trunk to the comparator's input and the switches' drains), 0.54% of 5.6 pF, and the shorter comparator delay (next line) gives back about 0.1%. With the top plates' coupling to nets other than VSS set to zero in the extracted netlist, the frequency at typ rose by 0.18% (bench osc, one run). The one-point trim removes the shift.
-- The dead time falls by about a third, because VREF's own wiring (27 fF) holds VREF against the comparator's kick through the bench's 10 kOhm source (entry below).
+- The frequency falls by 0.56, 0.54 and 0.59%. Each capacitor's top plate carries 30 fF of wiring (its landing, the trunk to the comparator's input and the switches' drains), 0.54% of 5.6 pF, and the longer comparator delay (next line) takes another 0.06%. With the top plates' coupling to nets other than VSS set to zero in the extracted netlist, the frequency at typ rose by 0.18% (bench osc, one run). The one-point trim removes the shift.
+- The dead time rises from 0.32 to 0.38% at typ and from 0.38 to 0.45% at fast_hot, because the comparator's delay grows from 54 to 64 ns and from 38 to 46 ns with the wiring left on its inner nodes. The extracted oscillator alone gave 63.7 and 49.8 ns (bench osc_block, next entry).
 - The power rises by 0.24, 0.19 and 0.50%. The latch, enable and comparator output nets carry 138 fF of wiring (Q alone 34 fF), charged and discharged once a period, which accounts for 6 of the 9 nW at typ. The rest was not broken down.
 - The temperature error and the supply shift move by 0.05 C or less.
 
 - **The extracted comparator was three times slower than its schematic.** The first drawing put the comparator's inner nets on trunks at the cell's outer edge, with Metal2 tracks along the whole row, and left, right, stage and mirror each carried 12 to 14 fF of wiring. The comparator delay was 149 ns instead of 53 ns at typ and the dead time 0.87% (bench osc_block on the extracted oscillator), and 119 ns and 1.11% at fast_hot. Scaling those four nets' wiring by 0.25 in the extracted netlist gave 80 ns, and removing it 50 ns. The comparator is now drawn by hand, 22.5 um by 26.6 um against 66.6 um by 25.7 um: the tail bank at the bottom, the input pair above it as a quad (A B over B A, with dummies) and the six loads and copies as one PMOS row over the quad's drains, each inner net on a few microns of Metal1 (0.7 to 1.9 fF). osc_block then gave 63.7 and 49.8 ns, 0.374 and 0.469%.
-- **VREF's wiring makes the comparator faster in the macro than in the schematic.** In the whole circuit the delay is 35.7 ns at typ (bench osc on the extracted macro) against 53.7 ns on the schematic and 63.7 ns for the extracted oscillator on ideal lines. With the 27 fF of VREF's wiring set to zero in the extracted macro it was 63.5 ns, while zeroing the wiring of NB or ICHG or the capacitors' coupling moved it by under 1 ns. VREF reaches the comparators' gates only through the bench's 10 kOhm source, and when the comparator flips its input pair kicks VREF, by 136 mV on the schematic and 80 mV on the extracted macro within 200 ns of the trip. The datasheet gives the delay with that source.
+- **The dead time read too short on the extracted macro.** The osc bench's post-processing took, for each latch edge, the last crossing of a ramp through the instantaneous VREF before it. When the comparator flips, its input pair kicks VREF, which the bench feeds through 10 kOhm. On the extracted macro the kick lifts VREF over the ramp for a few nanoseconds just before the latch edge, so the ramp crosses VREF a second time 0.1 ns before it, and every other delay read near zero: the CI run of 330088e printed 35.7 ns and 0.213% at typ against 64.4 ns and 0.384%, and 0.226% against 0.453% at fast_hot. On the schematic the kick pulls VREF down, which makes no second crossing. With VREF's wiring set to zero in the extracted netlist the kick no longer crossed the ramp, which first read as a faster comparator (63.5 ns). The trip is now read against VREF's settled level, as the model bench reads it, and a pytest case holds a kick of that kind. The waveforms of the osc bench at fast_hot show the ramp crossing VREF, the latch edge 46 ns later, the reset pulling the ramp to 0 V within about 1.5 us, and OUT following Q. Those of the comparator_idle bench at fast_hot, on the extracted oscillator, show the comparator's output pulse at the latch input, 23.5 ns long, ending once its ramp is reset below VREF, and that comparator's enable falling just after it.
 - **Via3 arrays of the top level broke V3.b1.** Arrays of more than three rows and columns need 0.29 um between cuts, and the first top level drew them at 0.42 um pitch (168 errors). They are now at 0.5 um.
 - **A VSS port line shorted VREF in the oscillator.** A comparator's Metal2 INN line ran through the Via1 and Via2 stack where a VSS Metal1 line met its trunk outside the comparator. That VSS line was dropped, since the comparator's dummy column already ties it to VSS.
 - **Short gates and the 0.15 um reset chain.** At 0.13 and 0.3 um the kit's strips stand too close to a gate for a contact head beside a riser, so these gates are carried past the drain strip on a 0.2 um poly strap. The inner strips of the sixteen-section reset chain were under the minimum Metal1 area (30 errors of M1.d) and are now 0.2 um by 0.5 um.
@@ -685,6 +685,6 @@ The table compares the whole circuit on its schematics, with no wire loads (``si
 CI run time
 -----------
 
-A ``.ci/run`` of commit 330088e on a clean clone with an empty HOME, with the machine otherwise idle, took 2650 s on 8 cores, over the 30 minutes aimed for, and one of 107770f, with the model's ICHG wire load at the drawn 106 fF, 2642 s with the same figures. The rows of signoff/fratick.toml took 2281 s and its two circuit faults 328 s after them, while signoff/core.toml (under a minute) and signoff/macro.toml (DRC, LVS, extraction, the LEF check, the macro_frequency row in 326 s and the layout fault) ran beside them. pytest, the drawing, the rule measurement and the range check took under a minute before. Every whole-circuit run now simulates the extracted macro, which costs about 5% more per simulated microsecond than the schematic with estimated wire loads (bench osc at typ, 252 s for 390 us against 277 s for 450 us, each alone on the machine). The extracted tempco deck at slow_cold took 770 s with two other runs beside it. To pay for the extraction, the tempco, supply, osc and mismatch benches were cut to what their settled-period and drift checks need, read from the waveforms of the CI run of 7c2d275 cut at 200 to 400 us: the mean of the last four periods is within 0.2 ppm of its final value by 350 us at -30 C and by 300 us at 125 C at slow_cold, the slowest corner, and the mismatch deck's ICHG at 130 to 150 us is within 6 ppm of its value at 300 us. tempco now runs from 381 us at -30 C to 300 us at 125 C, supply 350 us, osc 390 us and mismatch 200 us. The startup and late-reference runs keep 800 us and 1 ms, so that a start-up a little beyond the 500 us limit still shows. What sets the time now is the work itself, about 17,000 processor-seconds of benches for 8 cores: tempco 3293 s, the model bench about 4400 s (six runs of 416 to 517 s, each with its block runs and its whole-circuit run side by side), supply 2338 s, startup 1970 s, late_vref 1667 s, mismatch 1350 s and osc 1168 s. The late-reference start, queued behind the locked rows, began 1520 s into the rows and its fast_hot run (724 s) ended them, and the fault k_finger_left_out runs the model bench three more times after the rows. The next cuts, not made here: the supply bench stepping its supply within one run instead of three runs from a ramp, and the model bench's whole-circuit run stopped by temperature as tempco's are. A larger maximum time step is a third: the osc bench on the extracted macro at typ with a 50 or 100 ns limit instead of 20 ns took 187 or 166 s instead of 252 s and gave the same frequency within 3 ppm and the same dead time within 0.00001% of the period (one run each). It was not adopted without runs at every corner and an account of the edges that once failed with the 20 ns limit (comparator section).
+A ``.ci/run`` of commit 330088e on a clean clone with an empty HOME, with the machine otherwise idle, took 2650 s on 8 cores, over the 30 minutes aimed for, one of 107770f, with the model's ICHG wire load at the drawn 106 fF, 2642 s with the same figures, and one of 6621e94, whose only change was the dead-time reading (design failure in the layout section), 2669 s. The rows of signoff/fratick.toml took 2281 s and its two circuit faults 328 s after them, while signoff/core.toml (under a minute) and signoff/macro.toml (DRC, LVS, extraction, the LEF check, the macro_frequency row in 326 s and the layout fault) ran beside them. pytest, the drawing, the rule measurement and the range check took under a minute before. Every whole-circuit run now simulates the extracted macro, which costs about 5% more per simulated microsecond than the schematic with estimated wire loads (bench osc at typ, 252 s for 390 us against 277 s for 450 us, each alone on the machine). The extracted tempco deck at slow_cold took 770 s with two other runs beside it. To pay for the extraction, the tempco, supply, osc and mismatch benches were cut to what their settled-period and drift checks need, read from the waveforms of the CI run of 7c2d275 cut at 200 to 400 us: the mean of the last four periods is within 0.2 ppm of its final value by 350 us at -30 C and by 300 us at 125 C at slow_cold, the slowest corner, and the mismatch deck's ICHG at 130 to 150 us is within 6 ppm of its value at 300 us. tempco now runs from 381 us at -30 C to 300 us at 125 C, supply 350 us, osc 390 us and mismatch 200 us. The startup and late-reference runs keep 800 us and 1 ms, so that a start-up a little beyond the 500 us limit still shows. What sets the time now is the work itself, about 17,000 processor-seconds of benches for 8 cores: tempco 3293 s, the model bench about 4400 s (six runs of 416 to 517 s, each with its block runs and its whole-circuit run side by side), supply 2338 s, startup 1970 s, late_vref 1667 s, mismatch 1350 s and osc 1168 s. The late-reference start, queued behind the locked rows, began 1520 s into the rows and its fast_hot run (724 s) ended them, and the fault k_finger_left_out runs the model bench three more times after the rows. The next cuts, not made here: the supply bench stepping its supply within one run instead of three runs from a ramp, and the model bench's whole-circuit run stopped by temperature as tempco's are. A larger maximum time step is a third: the osc bench on the extracted macro at typ with a 50 or 100 ns limit instead of 20 ns took 187 or 166 s instead of 252 s and gave the same frequency within 3 ppm and the same dead time within 0.00001% of the period (one run each). It was not adopted without runs at every corner and an account of the edges that once failed with the 20 ns limit (comparator section).
 
 Before the macro was drawn, a ``.ci/run`` of commit bae4cd2 on a clean clone with an empty HOME, with the machine otherwise idle, took 2194 s on 8 cores, over the 30 minutes aimed for, and one of commit 7c2d275, with the same figures, 2437 s (specification rows 2098 s, faults 286 s). In the first: the specification rows of signoff/fratick.toml 1871 s and its two circuit faults 274 s, run one after the other, and pytest, the core's drawing, rule measurement, range check and ``signoff run signoff/core.toml`` (DRC, LVS, extraction, the core_ichg row and the layout fault) under a minute together. signoff runs the benches side by side, one core each, in the order of the rows, and the model bench adds a second ngspice process of its own for the whole circuit. The whole-circuit runs are 20 to 30% longer than in the run before (1514 s), because the extracted core now holds 524 fingers against 403, the converter's chains add an inner node per section, and each comparator gained its enable devices and holds. The longest single runs are the tempco bench at each corner, four temperatures of 450 us each (16 to 22 minutes), and the model bench, 5 to 7 minutes a run, which runs six times (each corner at 27 C for model_agreement, and at the corner's own temperature for resolution) and three more times for the fault k_finger_left_out. The late-reference start (1 ms, 6 to 8 minutes) is queued behind the locked rows' benches and ends last, 1869 s into the specification rows. Its settled-period check and the start-up bench's need less than they run (settled by 300 us and 131 us at slow_cold), so they are the first runs to shorten, as the whole-circuit runs were once before, by cutting the full run's waveforms and reading them again. That was not done here. The check of the README's make targets is a dry run and takes under a second. Earlier runs took 1514 and 1585 s with the former core and comparators, 2129 s with the benches at their former lengths, 1902 s before the PTAT cell within the model's range, 1170 s before the model and 549 s before the core ran from its extraction.

@@ -29,7 +29,7 @@ Four stacked subthreshold PTAT cells give about 0.27 V at 27 C. Each cell is a 1
 
 ## Results
 
-The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 330088e, the same run as the datasheet's (doc/datasheet.md). This revision keeps that run's circuits, layouts, benches and configurations but for the model's wire load on ICHG, set from 107 to the drawn 106 fF. A second clean-clone `.ci/run`, of 107770f with that change, was green with the same figures, model_agreement differing only in its fifth digit. In that run `signoff run signoff/macro.toml` and `signoff run signoff/core.toml` gave SIGNOFF PASS for the drawn macro and the drawn core, and `signoff run signoff/fratick.toml` SIGNOFF PASS with its two circuit faults caught. Every whole-circuit row runs the extracted macro, and the oscillator's block benches the extracted oscillator and buffer. The stack, loop and cell benches read device operating points by name or open a loop inside a block, so they run the schematic, and the bias start-up and leakage benches hold the extracted core with schematic comparators or switches. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the extracted core and oscillator at each corner and the extracted macro for the transistors' frequency. Its rows read "schematic" in signoff's values.csv, because the bench also holds the schematics of the PTAT cell, bias, converter and comparator for its pair and sensitivity decks.
+The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 6621e94, the same run as the datasheet's (doc/datasheet.md). Later commits change only documents. In that run `signoff run signoff/macro.toml` and `signoff run signoff/core.toml` gave SIGNOFF PASS for the drawn macro and the drawn core, and `signoff run signoff/fratick.toml` SIGNOFF PASS with its two circuit faults caught. Every whole-circuit row runs the extracted macro, and the oscillator's block benches the extracted oscillator and buffer. The stack, loop and cell benches read device operating points by name or open a loop inside a block, so they run the schematic, and the bias start-up and leakage benches hold the extracted core with schematic comparators or switches. The mismatch rows are 3 sigma about the mean of 50 fixed-seed samples of the extracted core at typ. Model figures come from the model bench, which simulates the extracted core and oscillator at each corner and the extracted macro for the transistors' frequency. Its rows read "schematic" in signoff's values.csv, because the bench also holds the schematics of the PTAT cell, bias, converter and comparator for its pair and sensitivity decks.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/r
 | Stack voltage at 27 C (mV) | 250 to 310 | 267.9 | | | schematic stack and converter | met |
 | Stack saturation margin (mV) | at least 0 | | 25.4 | | schematic stack and converter | met |
 | Stack margin at -30 and 125 C, project row (mV) | at least 0 | 23.1, 19.9 | 25.4, 32.3 | 20.3, 8.5 | schematic stack and converter | met |
-| Dead time (% of period) | at most 0.5 | 0.213 | 0.174 | 0.226 | extracted macro | met |
+| Dead time (% of period) | at most 0.5 | 0.384 | 0.348 | 0.453 | extracted macro | met |
 | Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0099 | 0.0055 | 0.0291 | extracted core, schematic switches | met |
 | OTA loop phase margin (deg) | at least 60 | 88.0 | 87.3 | 89.4 | schematic converter | met |
 | OTA loop phase margin at -30 and 125 C, project row (deg) | at least 60 | 87.7, 88.4 | 87.3, 88.2 | 88.2, 89.4 | schematic converter | met |
@@ -59,7 +59,7 @@ The figures below come from the `signoff run signoff/fratick.toml` of one `.ci/r
 | Idle comparator's supply current, project row (nA) | at most 10 | 0.49 | 0.29 | 5.92 | extracted oscillator, schematic copy of the comparator | met |
 | Core ICHG at 27 C, project row (nA) | 100.8 to 403.2 | 203.2 | 184.8 | 225.5 | extracted core (signoff/core.toml) | met |
 
-The power row binds at typ. The figures in parentheses are the same bench's power at the other corners, printed and not judged. The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.25, -0.48 and +0.66 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The part of the specification not built yet and three figures missed outside the locked corners are listed in signoff/pending with their reasons: the stack's departure from PTAT spans 0.301% over the locked corners and the crossings of `make crossings` together, against a 0.3% band; stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives; and at ss, 1.08 V and 125 C the converter's OTA tail and pass device are short of 4 kT/q over their overdrive, although the loop gain there is 42.9 dB (42.7 dB with bcs passives). Every MOS finger of the netlists and of the extracted core and macro lies within the kit model card's valid range (0.15 to 10 um wide, 0.13 to 10 um long), and the list of known misses is empty (`make range`). The comparator on the capacitor in reset is switched off with the latch state, which brought the power at typ from 4.63 to 3.77 uW. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Four planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model), an open drain in the core's layout (LVS of signoff/core.toml) and capb's reset string drawn on the wrong latch output (LVS of signoff/macro.toml). The clean-clone `.ci/run`s of 330088e and 107770f took 2650 and 2642 s, over the 30 minutes aimed for (design notes, CI run time).
+The power row binds at typ. The figures in parentheses are the same bench's power at the other corners, printed and not judged. The fixed correction is fitted at typ to the model's frequencies in 5 C steps. Between the transistor runs' four check temperatures the model gives the error after correction and trim at every 5 C, at most -0.25, -0.48 and +0.66 C at typ, slow_cold and fast_hot. The resolution is an estimate from a .noise run of the core, because ngspice has no periodic noise analysis. The part of the specification not built yet and three figures missed outside the locked corners are listed in signoff/pending with their reasons: the stack's departure from PTAT spans 0.301% over the locked corners and the crossings of `make crossings` together, against a 0.3% band; stack_margin_ends reads -5.7 mV at 125 C with ff MOS and wcs passives; and at ss, 1.08 V and 125 C the converter's OTA tail and pass device are short of 4 kT/q over their overdrive, although the loop gain there is 42.9 dB (42.7 dB with bcs passives). Every MOS finger of the netlists and of the extracted core and macro lies within the kit model card's valid range (0.15 to 10 um wide, 0.13 to 10 um long), and the list of known misses is empty (`make range`). The comparator on the capacitor in reset is switched off with the latch state, which brought the power at typ from 4.63 to 3.77 uW. The design failures met so far, with cause and fix, are in the design notes (doc/), and the review findings with what covers each are in the design review. Four planted faults are caught in CI: the open start-up branch (bias_startup), a K finger left out of the PTAT cell (model_agreement, through the model), an open drain in the core's layout (LVS of signoff/core.toml) and capb's reset string drawn on the wrong latch output (LVS of signoff/macro.toml). The clean-clone `.ci/run`s of 330088e, 107770f and 6621e94 took 2650, 2642 and 2669 s, over the 30 minutes aimed for (design notes, CI run time).
 
 ## Layout
 

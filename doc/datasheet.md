@@ -35,7 +35,7 @@ with c1 = 0.039576, c2 = -0.044286 and c3 = -0.464764 (model/correction.json). T
 
 ## Results
 
-All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 330088e (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). This revision keeps that run's circuits, layouts, benches and configurations but for the model's wire load on ICHG, set from 107 to the drawn 106 fF. A second clean-clone `.ci/run`, of 107770f with that change, was green with the same figures, model_agreement differing only in its fifth digit. Transistor figures of the whole circuit run the extracted macro, and the mismatch rows the extracted core. The stack, loop and cell benches read device operating points by name or open a loop inside a block, so they run the schematic (marked below). Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
+All figures in the table come from the `signoff run signoff/fratick.toml` of one `.ci/run` on a clean clone with an empty HOME of commit 6621e94 (build/signoff/fratick/spec/values.csv), and the plots from the same run (`make plots`). Later commits change only documents. Transistor figures of the whole circuit run the extracted macro, and the mismatch rows the extracted core. The stack, loop and cell benches read device operating points by name or open a loop inside a block, so they run the schematic (marked below). Model figures come from the model bench (model/bench.py), which simulates the blocks at each corner and evaluates the model (Model section).
 
 | Figure | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ All figures in the table come from the `signoff run signoff/fratick.toml` of one
 | Stack voltage at 27 C (mV) | 250 to 310 | 267.9 | | | transistors, schematic stack |
 | Stack saturation margin at -30 C (mV) | at least 0 | | 25.4 | | transistors, schematic stack |
 | Stack margin at -30 and 125 C, project row (mV) | at least 0 | 23.1, 19.9 | 25.4, 32.3 | 20.3, 8.5 | transistors, schematic stack |
-| Dead time (% of period) | at most 0.5 | 0.213 | 0.174 | 0.226 | transistors, VREF through 10 kOhm |
+| Dead time (% of period) | at most 0.5 | 0.384 | 0.348 | 0.453 | transistors, VREF through 10 kOhm |
 | Switch leakage at 125 C (% of ICHG) | at most 0.1 | 0.0099 | 0.0055 | 0.0291 | transistors |
 | OTA loop phase margin (deg) | at least 60 | 88.0 | 87.3 | 89.4 | transistors, schematic converter |
 | OTA loop phase margin at -30 and 125 C, project row (deg) | at least 60 | 87.7, 88.4 | 87.3, 88.2 | 88.2, 89.4 | transistors, schematic converter |
