@@ -1,6 +1,6 @@
 # Fratick
 
-Fratick is a hard macro for the thermal-monitor channel of power-management chips on IHP SG13G2. Its output is a square wave whose frequency is proportional to absolute temperature, near 30 kHz at 27 C, and it draws under 5 uW from a 1.08 to 1.32 V supply. It uses sg13_lv MOS devices, rppd resistors and cap_cmim capacitors only. The PMIC counts OUT against its 10 MHz clock over 1 ms, applies one fixed curvature correction and trims the gain at one point, 27 C.
+Fratick is a hard macro for the thermal-monitor channel of power-management chips on IHP SG13G2. Its output is a square wave whose frequency is proportional to absolute temperature, near 30 kHz at 27 C, and it runs from a 1.08 to 1.32 V supply, drawing 3.78 uW at 1.2 V and 27 C (typical) and up to 6.79 uW at 1.32 V and 125 C (fast). It uses sg13_lv MOS devices, rppd resistors and cap_cmim capacitors only. The PMIC counts OUT against its 10 MHz clock over 1 ms, applies one fixed curvature correction and trims the gain at one point, 27 C.
 
 Four stacked subthreshold PTAT cells give about 0.27 V at 27 C. Each cell is a 1:K pair (K = 8) whose NMOS current mirror holds both branch currents equal, with OUT fed back to the K side, and takes its tail current from a beta-multiplier bias. The K devices drain into a node held about 3 kT/q below OUT by a resistor and a current of its own, so that they stay saturated at the hot end, and the mirror's gate is lifted the same way. An OTA forces the stack voltage across an rppd resistor through an NMOS follower, and a cascoded PMOS copy of that current (ICHG) charges one of two 5.6 pF capacitors. A comparator on each capacitor trips at VREF and flips an SR latch, which steers ICHG to the other capacitor and resets the one that has just tripped. The comparator on the capacitor in reset is switched off until its capacitor's turn comes. The buffered latch output is OUT.
 

@@ -1,6 +1,6 @@
 # Fratick datasheet
 
-Fratick is a temperature-to-frequency sensor macro for the thermal-monitor channel of power-management chips on IHP SG13G2. OUT is a square wave whose frequency is proportional to absolute temperature, 29.80 kHz at 27 C and about 100 Hz/K at typical, and the macro draws 3.78 uW at 1.2 V. The PMIC times OUT against its 10 MHz clock over about 1 ms, applies one fixed curvature correction and trims the gain at 27 C.
+Fratick is a temperature-to-frequency sensor macro for the thermal-monitor channel of power-management chips on IHP SG13G2. OUT is a square wave whose frequency is proportional to absolute temperature, 29.80 kHz at 27 C and about 100 Hz/K at typical, and the macro draws 3.78 uW at 1.2 V and 27 C. The PMIC times OUT against its 10 MHz clock over about 1 ms, applies one fixed curvature correction and trims the gain at 27 C.
 
 Four stacked subthreshold PTAT cells (K = 8) give VP = N eta (k/q) T ln K, about 268 mV at 27 C. In each cell the K devices drain into a node held about 3 kT/q below OUT by an rppd resistor and a bias current of its own, so that the pair stays saturated at the hot end. An OTA forces VP across an rppd resistor, and a cascoded PMOS copy of that current (ICHG, 203 nA at 27 C) charges one of two 5.6 pF MIM capacitors in turn. A comparator on each capacitor trips at VREF and flips a latch, which resets that capacitor and steers ICHG to the other. The comparator on the capacitor in reset is switched off until its capacitor's turn comes. Only sg13_lv MOS devices, rppd resistors and cap_cmim capacitors are used.
 
